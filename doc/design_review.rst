@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification. Each finding below gives the case that
+fails, its severity, the fix now in the design, and the test or run in this
+project that covers it. A finding whose covering run is not built yet says so,
+and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The OTA offset is not absorbed at the ends of the range. Top plates
+       sample against VMID, so the transfer adds G·Vos, each hold Vos and each
+       amplify 2·Vos, and the whole curve moves by (G + 4)·Vos at y. With
+       10 mV the 250 mV range moves by 82 codes and the level at code 974
+       reads 1023. The decision levels also move by 3·Vos.
+     - serious
+     - Offset budget (G + 4)·Vos ≤ 30 codes at 3σ (Vos ≤ 3.7 mV), input pair
+       W·L ≥ 60 µm², the four top-plate switches of one size, 3·Vos in the
+       decision-level budget.
+     - ``dc_levels_1v`` and ``dc_levels_250m`` convert levels at codes 50 and
+       974 and print ``lowest_code`` and ``highest_code``. The linearity
+       bench's ``range_margin_codes`` is not built yet.
+   * - 2
+     - An over-range conversion leaves charge on x for the next column,
+       because x has no DC path and is no virtual ground while y is clipped.
+       At 1.62 V a column at 1.35 V leaves −63 mV on x and the next column
+       reads 6.6 LSB high.
+     - serious
+     - ``srst``, a tee switch from x to y whose middle node is held at VMID
+       while open, resets the OTA as a follower in the sampling half of every
+       acquisition. D(10) is strobed late in φ2 of cycle 9.
+     - The DC-level decks run an over-range and an under-range conversion,
+       each followed by levels on other columns, from reset with no initial
+       conditions. ``ota_loop`` includes the reset configuration.
+   * - 3
+     - After a change of ``range_low`` one or two codes still leave in the old
+       range, and no port says which.
+     - minor
+     - ``code_range`` leaves with every code.
+     - Not yet covered: the randomised sequencer bench ``seq_tb`` is not
+       built yet.
+   * - 4
+     - The settling budget used a 1.0 V amplify step, which does not occur in
+       operation, and missed the 250 mV transfer at β ≈ 0.22.
+     - minor
+     - Both cases are budgeted. The 1.0 V amplify step stays the locked row.
+     - ``settling`` prints ``error_lsb`` and ``transfer_error_lsb``.
+   * - 5
+     - The doubling error was budgeted with the mid-scale gain. At ±0.5 V
+       residues 66 dB gives ε ≈ 0.46 % and DNL 0.58 LSB.
+     - minor
+     - Gain ≥ 72 dB at VMID ± 0.55 V.
+     - ``ota_loop`` prints ``gain_hi_db`` and ``gain_lo_db``. The model's
+       residue sweep is not built yet.
+   * - 6
+     - The noise table had no flicker term, although Vos is not cancelled
+       and flicker noise reaches the input like Vos.
+     - minor
+     - Flicker counted with the larger pair, total estimate 99 µV.
+     - ``noise`` integrates from 10 Hz and prints each phase's contribution
+       beside ``input_noise_uv``.
+   * - 7
+     - The last digit tolerates less than ±Vref/4: a code transition at a
+       change of D(9) needs 2·t_hi − t_lo < Vref/4.
+     - minor
+     - Comparator offset ≤ 20 mV at 3σ, so each decision level stays within
+       ±36 mV.
+     - Not yet covered: the model's linearity rows with block thresholds are
+       not built yet.
+   * - 8
+     - At the end of φ2 the switches on x opened on the same late edge as
+       the bottom-plate switches, so a bottom-plate switch could open first
+       and leave signal-dependent charge on x (2 fC moves x by 2.9 mV, about
+       0.9 LSB of DNL with the budgeted ε).
+     - serious
+     - ``phase_gen`` makes three copies of each phase. The top-plate
+       switches and ``srst`` open on the early copy, the switches on x
+       (``s1x``, ``s2x``, ``sax``, ``s3x``) on the middle copy, and every
+       bottom-plate switch on the late copy. Every enable is two gates after
+       its copy, so the order holds at the switches.
+     - The phase generator's spacing was simulated at tt, ss and ff (see the
+       design notes). The model's ε taken from one held value to the next is
+       not built yet.
