@@ -80,7 +80,7 @@ bcode code 0 v={(v(code9)*512 + v(code8)*256 + v(code7)*128 + v(code6)*64
 + + v(code0)) / vddd}
 
 .save v(code) v(vmid_s) v(col0_s) v(col1_s) v(col2_s) v(col3_s)
-.tran 0.5n 92u
+.tran 20n 92u
 .meas tran vmid find v(vmid_s) at=21.4u
 .meas tran level1_vin find v(col2_s) at=21.4u
 .meas tran level1_code find v(code) at=31.5u

@@ -86,7 +86,7 @@ vs2p s2p 0 0
 vs2n s2n 0 0
 
 .save v(y)
-.tran 0.2n 5u
+.tran 1n 5u
 .meas tran y_amplify find v(y) at=1850n
 .meas tran y_amplify_final find v(y) at=2900n
 .meas tran error_lsb param='abs(y_amplify - y_amplify_final) * 1024'
