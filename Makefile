@@ -4,7 +4,6 @@ CONFIG   := signoff/pudcyc.toml
 CORNER   ?= tt
 BUILD    := build
 PYTHON   ?= python3
-LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power
 
@@ -22,11 +21,11 @@ $(BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 # synthesised sequencer as kit cells, for the power bench
 netlist: $(BUILD)/sequencer_hd.spice
 
-$(BUILD)/sequencer_hd.v: rtl/sequencer.sv rtl/synth.ys
+$(BUILD)/sequencer_hd.json: rtl/sequencer.sv rtl/synth.tcl
 	@mkdir -p $(BUILD)
-	LIBERTY=$(LIBERTY) OUT=$@ yosys -q -c rtl/synth.tcl
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 
-$(BUILD)/sequencer_hd.spice: $(BUILD)/sequencer_hd.v scripts/seq_netlist.py
+$(BUILD)/sequencer_hd.spice: $(BUILD)/sequencer_hd.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $@
 
 # project tests

@@ -52,6 +52,7 @@ module sequencer (
 
     assign partial_less_one = partial - 10'd1;
 
+    // Drive ph2 straight from the tick counter
     assign ph2 = tick[1];
 
     // Count ticks and cycles

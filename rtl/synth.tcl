@@ -15,7 +15,7 @@ file mkdir $build
 # ABC can hang when TMPDIR is a long path, so keep its scratch files in /tmp.
 set ::env(TMPDIR) /tmp
 
-# Keep out cells with extra supply pins and the probe cells
+# Keep out cells with extra supply pins, probes, spares and the weak _0 sizes
 set dont_use {}
 foreach pattern {*lpflow* *probe* *macro_sparecell* *_0} {
     lappend dont_use -dont_use $pattern

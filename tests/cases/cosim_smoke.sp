@@ -7,7 +7,7 @@ vclk clk_src 0 pulse(0 {vddd} 0 2n 2n 123n 250n)
 rclk clk_src clk 50
 cclk clk 0 10f
 
-* Reset released in tick 0, range_low set before the first range sample
+* Reset released between clock edges, range_low set before its first sample
 vrst rst_src 0 pwl(0 0 1.06u 0 1.062u {vddd})
 rrst rst_src rst_n 50
 crst rst_n 0 10f

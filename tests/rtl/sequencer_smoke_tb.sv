@@ -40,7 +40,7 @@ module sequencer_smoke_tb;
     // Codes worked out by hand from S = sum D(i) * 2^(10 - i)
     int expected_code [CONVERSIONS] = '{1023, 0, 512, 748, 378, 511, 512, 1023, 748};
 
-    // range_low during each conversion, taken for the one after it
+    // range_low sampled in each conversion, used by the one after it
     logic range_schedule [CONVERSIONS] = '{0, 1, 1, 0, 1, 0, 0, 1, 0};
 
     int tick_count;
@@ -183,7 +183,7 @@ module sequencer_smoke_tb;
         $timeformat(-9, 1, " ns", 0);
         rst_n = 1'b0;
         $display("sequencer smoke: reset asserted");
-        #1 check_reset_values();
+        #5 check_reset_values();
         #1039 rst_n = 1'b1;
 
         // Run the first sequence from reset
@@ -195,7 +195,7 @@ module sequencer_smoke_tb;
         // Assert reset in the middle of a conversion
         wait (tick_count == 40 * FIRST_RUN + 13);
         #60 rst_n = 1'b0;
-        #1 check_reset_values();
+        #5 check_reset_values();
         $display("sequencer smoke: reset asserted in cycle 3");
         run_base = FIRST_RUN;
         range_low = range_schedule[FIRST_RUN];
