@@ -39,8 +39,10 @@ vstrobe strobe 0 0
 xcmphi y vthp strobe cmp_hi nbias vdda 0 comparator
 xcmplo vthn y strobe cmp_lo nbias vdda 0 comparator
 
-* x has no DC path of its own; a noiseless 1 Tohm sets its operating point
-rdc y x 1e12 noisy=0
+* x has no DC path of its own, so a noiseless 1 Gohm from y sets its
+* operating point. 1 Tohm loses to the leakage of the off low-threshold
+* switches and saturates the OTA.
+rdc y x 1g noisy=0
 
 * enables of the 250 mV range
 vc0 c0 0 {vdd*(mode==1)}
@@ -76,6 +78,10 @@ ehold nhold nh1 xnet.b2 xnet.t2 1
 
 .control
 * sampling, referred to the input as it is
+op
+let y_mode1 = v(y)
+print y_mode1
+set y1 = "$&y_mode1"
 noise v(nsample) vcol0 dec 20 10 10g
 let sampling_uv = 1e6 * onoise_total
 print sampling_uv
@@ -84,6 +90,10 @@ set sampling = "$&sampling_uv"
 * transfer into C3, divided by the gain of 4
 alterparam mode=2
 reset
+op
+let y_mode2 = v(y)
+print y_mode2
+set y2 = "$&y_mode2"
 noise v(y, xnet.t3) vcol0 dec 20 10 10g
 let transfer_uv = 1e6 * onoise_total / 4
 print transfer_uv
@@ -93,6 +103,10 @@ set transfer = "$&transfer_uv"
 * cycles add up to the first one's variance times 4/3, over 64
 alterparam mode=3
 reset
+op
+let y_mode3 = v(y)
+print y_mode3
+set y3 = "$&y_mode3"
 noise v(nhold) vcol0 dec 20 10 10g
 let hold_uv = 1e6 * onoise_total / sqrt(48)
 print hold_uv
@@ -101,10 +115,17 @@ set hold = "$&hold_uv"
 * amplify into C3, counted as the hold
 alterparam mode=4
 reset
+op
+let y_mode4 = v(y)
+print y_mode4
+set y4 = "$&y_mode4"
 noise v(y, xnet.t3) vcol0 dec 20 10 10g
 let amplify_uv = 1e6 * onoise_total / sqrt(48)
 print amplify_uv
 
+* every configuration must rest near VMID, or its noise means nothing
+let y_shift_mv = 1000 * max(max(abs($y1 - 0.8), abs($y2 - 0.8)), max(abs($y3 - 0.8), abs($y4 - 0.8)))
+print y_shift_mv
 let input_noise_uv = sqrt($sampling^2 + $transfer^2 + $hold^2 + amplify_uv^2)
 echo "input_noise_uv is an estimate from .noise of frozen phases, referred to the 250 mV range input"
 print input_noise_uv

@@ -1,0 +1,41 @@
+* pudcyc two-stage OTA
+
+.subckt ota inp inn out ibias nbias vdda vssa
+
+* bias diode, 5 uA from the bench at about 0.1 V over threshold
+Xb ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10 kohm to the comparator preamps, which keeps their kickback off the OTA mirrors
+Xrb ibias nbias vssa sky130_fd_pr__res_high_po w=0.69 l=20
+
+* tail at 4.2 times the diode, 20 uA for 17 V/us into Cc
+X5 tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=33.6 l=2 ad=9.744 as=9.744 pd=67.78 ps=67.78
+* input pair, 91 um2 each for 0.8 mV of offset at 1 sigma, moderate inversion so GBW stays near 25 MHz at 17 V/us
+X1 n1d inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=35 l=2.6 ad=10.15 as=10.15 pd=70.58 ps=70.58
+X2 n1 inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=35 l=2.6 ad=10.15 as=10.15 pd=70.58 ps=70.58
+
+* Mirror load, standard threshold in weak inversion. It matches twice as
+* well as the low-threshold PMOS, so 108 um2 holds its share of offset to
+* 0.7 mV with the mirror pole near 28 MHz.
+X3 n1d n1d vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=1.2 ad=26.1 as=26.1 pd=180.6 ps=180.6
+X4 n1 n1d vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=1.2 ad=26.1 as=26.1 pd=180.6 ps=180.6
+
+* Output device at twice the mirror's current density, which makes up for
+* its lower threshold at l = 0.5, so n1 rests at the mirror's voltage and
+* the systematic offset stays near 0.1 mV. Weak inversion leaves it in
+* saturation with out at 1.35 V at ss, 1.62 V and -20 C.
+X6 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=67 l=0.5 ad=19.43 as=19.43 pd=134.6 ps=134.6
+* sink at 7.5 times the diode, 38 uA for the falling slew into Cc and 1 pF
+X7 out ibias vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* Miller capacitor and nulling resistor
+* 7.2 kohm puts the zero near 25 MHz, close to the reset loop's crossover
+Xrz n1 nc vssa sky130_fd_pr__res_high_po w=1.41 l=30
+* 1.17 pF with its bottom plate on out, where the plate's parasitic does no harm
+Xcc nc out sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* estimated wire loads, removed once the block is drawn
+Cw1 n1 vssa 10f
+Cw2 out vssa 20f
+Cw3 tail vssa 5f
+Cw4 n1d vssa 5f
+.ends ota
