@@ -27,3 +27,39 @@ Noise integration
 The first noise deck took the square root of ``onoise_total`` and reported
 mV. ngspice already integrates ``onoise_total`` to a root-mean-square
 voltage, so the deck now uses it as it is.
+
+Simulator tolerance
+-------------------
+
+With ngspice's default reltol of 1e-3 the held residue of the settling bench
+moved by 4 mV against a run at 1e-4, which is four codes at y. reltol=1e-4
+agrees with 1e-5 within 0.1 mV, so every bench now runs at 1e-4
+(``[spice] options`` in ``signoff/pudcyc.toml``). The DC-level decks first
+used a print step of 0.5 ns, which ngspice also takes as the largest time
+step; a 20 ns step halved their run time.
+
+Operating point of x in the small-signal benches
+------------------------------------------------
+
+x has no DC path, so the loop and noise benches give it one from y. 1 Tohm
+lost to the leakage of the off low-threshold switches, and the OTA saturated
+with y at 0 V at tt and 1.97 V at ff, 85 °C. The first noise estimates of
+the transfer, hold and amplify phases were made in that state and meant
+nothing. Both benches now use 1 Gohm (noiseless in the noise bench), and the
+noise bench prints ``y_shift_mv``, the largest distance of y from VMID, which
+a row holds below 50 mV.
+
+Comparator hysteresis
+---------------------
+
+The first comparator kept its previous decision against 1 mV of overdrive,
+because the set-reset latch loaded the StrongARM outputs with a
+state-dependent capacitance. Two inverters now buffer each latch output.
+
+Flip-flops of the synthesised sequencer
+---------------------------------------
+
+At ngspice's default trtol of 7 the kit's flip-flops lost their state at
+transistor level, the tick counter's top bit missed an edge and the codes
+read 0 or 512. The power bench sets trtol=1, which ngspice already applies on
+its own to decks with XSPICE devices.
