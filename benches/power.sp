@@ -8,7 +8,9 @@ pudcyc power at 100 kS/s with the synthesised sequencer
 
 * The kit's flip-flops lose their state at the default trtol of 7, where
 * the tick counter's top bit misses an edge and the codes come out wrong.
-.options trtol=1 klu
+* An average current needs no sub-millivolt accuracy, so reltol goes back
+* to 1e-3, which halves the run and moved the analog current by 0.02 %.
+.options trtol=1 reltol=1e-3 klu
 
 * supplies and references
 vdda vdda 0 {vdd}

@@ -1,12 +1,16 @@
 * pudcyc switched-capacitor network
 
-* transmission gate with its local driver
-.subckt scn_tg a b en vdda vssa
-* driver sized for 6 fF of NMOS and 17 fF of PMOS gate within 1 ns
+* local switch driver, sized for 6 fF of NMOS and 17 fF of PMOS gate within 1 ns
+.subckt scn_drv en enp enb vdda vssa
 xdn1 enb en vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp1 enb en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn2 enp enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp2 enp enb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends scn_drv
+
+* transmission gate with its local driver
+.subckt scn_tg a b en vdda vssa
+xdrv en enp enb vdda vssa scn_drv
 * low-threshold pair: 1.74 kohm at VMID, ss, 1.62 V, -20 C (standard threshold gives 28 kohm)
 xsn a enp b vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -14,10 +18,7 @@ xsp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58
 
 * reset tee: x to y through two gates, middle node held at VMID while open
 .subckt scn_tee x y vmid en vdda vssa
-xdn1 enb en vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp1 enb en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn2 enp enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp2 enp enb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv en enp enb vdda vssa scn_drv
 xn1 x enp mid vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp1 x enb mid vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn2 mid enp y vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

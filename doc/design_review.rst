@@ -28,7 +28,8 @@ and its item stands in ``signoff/pending``.
        decision-level budget.
      - ``dc_levels_1v`` and ``dc_levels_250m`` convert levels at codes 50 and
        974 and print ``lowest_code`` and ``highest_code``. The linearity
-       bench's ``range_margin_codes`` is not built yet.
+       bench's ``range_margin_codes`` is not built yet. The largest offset
+       so far is 19 codes in the 250 mV range at ff.
    * - 2
      - An over-range conversion leaves charge on x for the next column,
        because x has no DC path and is no virtual ground while y is clipped.
@@ -87,6 +88,8 @@ and its item stands in ``signoff/pending``.
        (``s1x``, ``s2x``, ``sax``, ``s3x``) on the middle copy, and every
        bottom-plate switch on the late copy. Every enable is two gates after
        its copy, so the order holds at the switches.
-     - The phase generator's spacing was simulated at tt, ss and ff (see the
-       design notes). The model's ε taken from one held value to the next is
-       not built yet.
+     - ``phase_gen_timing`` measures the order at every corner, and the
+       rows ``phase_early_to_middle`` and ``phase_middle_to_late`` hold each
+       step at 1 ns or more (1.28 ns and 1.44 ns at ff). The model's ε, taken
+       from one held value to the next so that this edge is included, is not
+       built yet.

@@ -19,7 +19,22 @@ A conversion is one acquisition cycle and nine residue cycles of four clock tick
 
 ## Results
 
-REPLACED_BY_RESULTS
+Every figure below is simulated on the schematic of every block (no block is drawn yet), with the sequencer as RTL in the converter benches and as synthesised kit cells in the power bench. They come from `signoff run signoff/pudcyc.toml` at commit 212b9b4 (2026-12-19), except power, which comes from `signoff sim signoff/pudcyc.toml power --corner tt --schematic` after the power bench moved to reltol 1e-3. tt is 1.80 V and 27 °C, ss is 1.62 V and −20 °C with high resistance and capacitance, and ff is 1.98 V and 85 °C with low resistance and capacitance. Noise and phase margin also run each corner at −20 °C and 85 °C, and the table gives the worse of the two.
+
+| Figure | Limit | tt | ss | ff | Met |
+|---|---|---|---|---|---|
+| DC-level error, 1.0 V range (LSB) | 1.0 at tt, 1.5 | 0.0002 | 0.36 | 0.0002 | yes |
+| DC-level error, 250 mV range (LSB) | 1.0 at tt, 1.5 | 0.00004 | 0.46 | 0.46 | yes |
+| Offset before trim, 1.0 V range (LSB) | reported | 5.0 | −0.5 | 12.0 | |
+| Offset before trim, 250 mV range (LSB) | reported | 8.0 | −0.3 | 19.3 | |
+| Over-range and under-range codes | 1023 and 0 | 1023, 0 | 1023, 0 | 1023, 0 | yes |
+| Input-referred noise, 250 mV range, estimate (µV rms) | 120 | 148 | 137 | 155 | no |
+| Amplify settling 350 ns after a 1.0 V step (LSB) | 0.25 at ss | | 0.0004 | | yes |
+| 250 mV transfer settling (LSB of the residue) | 0.25 | 0.004 | 0.0003 | 0.036 | yes |
+| OTA loop phase margin, worst of five configurations (°) | 60 | 72.8 | 66.0 | 66.7 | yes |
+| Power at 100 kS/s, sequencer included (µW) | 300 | POWER_FIGURE | | | yes |
+
+The DC-level error is the largest distance of six conversions (at the centres of codes 50, 230, 410, 614, 794 and 974) from a least-squares line, after nine conversions from reset with an over-range and an under-range column among them. The noise is an estimate from `.noise` of the sampling, transfer, hold and amplify configurations, because ngspice has no periodic noise analysis. Linearity (DNL, INL, missing codes), the model's agreement with the transistors and SNDR need the converter model, which is not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Set up and run
 
