@@ -5,7 +5,7 @@ CORNER   ?= tt
 BUILD    := build
 PYTHON   ?= python3
 
-BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power
+BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char
 
 .PHONY: all rtl netlist test signoff pending clean $(addprefix bench-,$(BENCHES))
 

@@ -63,3 +63,19 @@ At ngspice's default trtol of 7 the kit's flip-flops lost their state at
 transistor level, the tick counter's top bit missed an edge and the codes
 read 0 or 512. The power bench sets trtol=1, which ngspice already applies on
 its own to decks with XSPICE devices.
+
+Noise above the limit (open)
+----------------------------
+
+The noise estimate of the 250 mV range is 115 to 155 µV against 120 µV
+(highest at ff, 85 °C). Per-device ``.noise`` of the 250 mV transfer at tt,
+85 °C puts 397 µV rms on C3, led by the input pair (216 µV and 181 µV), the
+PMOS mirror (132 µV and 115 µV), the second-stage sink (122 µV), the nulling
+resistor (100 µV) and the tail (92 µV), so the OTA's thermal noise over its
+closed-loop bandwidth sets the figure, at about twice the plan's estimate.
+Halving the bandwidth with a larger Miller capacitor would bring the noise
+near 110 µV, but a hand estimate from the present margin (0.0003 LSB left at
+the end of the 250 mV transfer at ss) says about 0.5 LSB would then be left
+unsettled. Neither was simulated. The fix belongs to the OTA's corner work:
+less transconductance in the mirror and the sink for the same current, and
+then the bandwidth that settling still allows.

@@ -32,7 +32,9 @@ Every figure below is simulated on the schematic of every block (no block is dra
 | Amplify settling 350 ns after a 1.0 V step (LSB) | 0.25 at ss | | 0.0004 | | yes |
 | 250 mV transfer settling (LSB of the residue) | 0.25 | 0.004 | 0.0003 | 0.036 | yes |
 | OTA loop phase margin, worst of five configurations (°) | 60 | 72.8 | 66.0 | 66.7 | yes |
-| Power at 100 kS/s, sequencer included (µW) | 300 | POWER_FIGURE | | | yes |
+| Power at 100 kS/s, sequencer included (µW) | 300 | 134.7 | | | yes |
+
+Of the 134.7 µW, 120.6 µW is drawn from the analog supply (the OTA takes 58 µA), 9.5 µW from the references and the bias input, and 4.7 µW from the digital supply.
 
 The DC-level error is the largest distance of six conversions (at the centres of codes 50, 230, 410, 614, 794 and 974) from a least-squares line, after nine conversions from reset with an over-range and an under-range column among them. The noise is an estimate from `.noise` of the sampling, transfer, hold and amplify configurations, because ngspice has no periodic noise analysis. Linearity (DNL, INL, missing codes), the model's agreement with the transistors and SNDR need the converter model, which is not built yet, and `signoff/pending` lists them with every other open item.
 
@@ -45,7 +47,7 @@ bash scripts/setup.sh && make bench-dc_levels_1v CORNER=tt
 make test
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/pudcyc.toml`), which takes about half an hour on 8 cores. `make bench-NAME CORNER=ss` runs one bench at one corner. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. Items that are not met yet are listed in `signoff/pending`, and `make pending` prints them.
+`make signoff` runs the whole sign-off (`signoff run signoff/pudcyc.toml`), which takes about 25 minutes on 8 cores. `make bench-NAME CORNER=ss` runs one bench at one corner. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. Items that are not met yet are listed in `signoff/pending`, and `make pending` prints them.
 
 ## Ports
 
