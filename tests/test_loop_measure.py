@@ -2,11 +2,11 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/ota_loop.sp"
@@ -32,13 +32,9 @@ def expected(pole2):
 
 
 def run(tmp_path, pole2, block=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     deck = CASE.read_text().replace("POLE2", f"{pole2:g}").replace("MEASUREMENT", block or measurement())
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "loop.sp").write_text(deck)
     print(f"loop measure: pole2 = {pole2:g} Hz")
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = run_deck(tmp_path, "loop.sp", deck, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:]
     found = dict(re.findall(r"(?m)^(pm_deg|ugf_mhz) = (\S+)", done.stdout))
     assert set(found) == {"pm_deg", "ugf_mhz"}, done.stdout[-2000:]

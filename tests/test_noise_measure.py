@@ -2,11 +2,11 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/noise.sp"
@@ -26,12 +26,8 @@ def kt_c(farads):
 
 
 def run(tmp_path, case=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "noise.sp").write_text((case or CASE.read_text()).replace("MEASUREMENT", measurement()))
     print("noise measure: running the known capacitors")
-    done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    done = run_deck(tmp_path, "noise.sp", (case or CASE.read_text()).replace("MEASUREMENT", measurement()))
     return done, {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)\s*$", done.stdout)}
 
 

@@ -1,11 +1,11 @@
 """Power measurement of the power bench, run on loads of known power."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/power.sp"
@@ -28,19 +28,15 @@ def measurement():
     return text[start:text.index("\n.end", start)]
 
 
-def run(tmp_path, block=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "power.sp").write_text(CASE.read_text().replace("MEASUREMENT", block or measurement()))
+def run(tmp_path, case=None):
     print("power measure: running the known loads")
-    done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+_uw)\s*=\s*(\S+)", done.stdout)}
+    done = run_deck(tmp_path, "power.sp", (case or CASE.read_text()).replace("MEASUREMENT", measurement()))
+    return done, {name: float(value) for name, value in re.findall(r"(?m)^(\w+_uw)\s*=\s*([-+\d.eE]+)\s*$", done.stdout)}
 
 
 def test_known_loads(tmp_path):
-    found = run(tmp_path)
+    done, found = run(tmp_path)
+    assert done.returncode == 0, done.stdout[-2000:]
     for name, value in EXPECTED.items():
         assert found[name] == pytest.approx(value, rel=0.02), name
     assert found["total_uw"] == pytest.approx(sum(found[name] for name in EXPECTED), rel=1e-4)
@@ -48,20 +44,12 @@ def test_known_loads(tmp_path):
 
 def test_source_that_absorbs_counts_negative(tmp_path):
     # with vrefn pulled up from vrefp, vrefn takes current in and its share turns negative
-    block = measurement()
-    case = CASE.read_text().replace("rrefnload vrefn 0 2900", "rrefnload vrefp vrefn 10k")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "power.sp").write_text(case.replace("MEASUREMENT", block))
-    done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_uw)\s*=\s*(\S+)", done.stdout)}
+    done, found = run(tmp_path, CASE.read_text().replace("rrefnload vrefn 0 2900", "rrefnload vrefp vrefn 10k"))
     # vrefp now also feeds 100 uA into vrefn, and vrefn returns it at 0.3 V
     delivered = 80.0 + 1.3 * (100 + 99.0) - 0.3 * 99.0 + 0.495
     assert found["references_uw"] == pytest.approx(delivered, rel=0.03)
 
 
 def test_missing_supply_fails(tmp_path):
-    case = CASE.read_text().replace("vddd vddd 0 {vddd}\n", "")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "power.sp").write_text(case.replace("MEASUREMENT", measurement()))
-    done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    done, found = run(tmp_path, CASE.read_text().replace("vddd vddd 0 {vddd}\n", ""))
     assert "total_uw" not in re.findall(r"(?m)^(\w+_uw)\s*=\s*[-\d.]", done.stdout)
