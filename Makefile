@@ -5,11 +5,17 @@ CORNER   ?= tt
 BUILD    := build
 PYTHON   ?= python3
 
+LAYOUTS  := ota sc_network
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+VIN      ?= 0.8
+RANGE    ?= 1v
+
 BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char
 
-.PHONY: all rtl netlist test signoff pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl netlist layout convert test signoff pending clean $(addprefix bench-,$(BENCHES))
 
-all: rtl netlist
+all: rtl netlist layout
 
 # sequencer for d_cosim
 rtl: $(BUILD)/sequencer_cosim.vvp
@@ -28,9 +34,21 @@ $(BUILD)/sequencer_hd.json: rtl/sequencer.sv rtl/synth.tcl
 $(BUILD)/sequencer_hd.spice: $(BUILD)/sequencer_hd.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $@
 
+# drawn blocks, written to build/layout by each block's Magic script
+layout: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
+
 # project tests
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# one conversion of VIN in RANGE (1v or 250m) at CORNER
+convert: all
+	signoff sim benches/convert.toml convert --corner $(CORNER) --at vin=$(VIN) --at low_range=$(if $(filter 250m,$(RANGE)),1,0)
 
 # one bench at one corner, on the schematic
 $(addprefix bench-,$(BENCHES)): bench-%: all
