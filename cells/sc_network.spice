@@ -38,16 +38,24 @@ xc1 col1 cin c1 vdda vssa scn_tg
 xc2 col2 cin c2 vdda vssa scn_tg
 xc3 col3 cin c3 vdda vssa scn_tg
 
-* C1, feedback
-xcap1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xs1m t1 vmid s1m vdda vssa scn_tg
+* C1, feedback. Every unit is a half unit of 249.6 fF (11.02 um square), so
+* that C1 and C2 can share one centroid; two halves make one 500 fF unit.
+xcap1a t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcap1b t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+* sampling bandwidth limit: 60 kohm with 0.5 pF (30 ns) keeps the OTA's
+* wideband noise off the sample
+xr1m t1 t1m vssa sky130_fd_pr__res_high_po w=0.69 l=126
+xs1m t1m vmid s1m vdda vssa scn_tg
 xs1x t1 x s1x vdda vssa scn_tg
 xs1i b1 cin s1i vdda vssa scn_tg
 xs1y b1 y s1y vdda vssa scn_tg
 
 * C2, doubling and reference
-xcap2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xs2m t2 vmid s2m vdda vssa scn_tg
+xcap2a t2 b2 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcap2b t2 b2 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+* bandwidth limit as on C1
+xr2m t2 t2m vssa sky130_fd_pr__res_high_po w=0.69 l=126
+xs2m t2m vmid s2m vdda vssa scn_tg
 xs2x t2 x s2x vdda vssa scn_tg
 xs2i b2 cin s2i vdda vssa scn_tg
 xs2y b2 y s2y vdda vssa scn_tg
@@ -55,58 +63,50 @@ xs2z b2 vmid s2z vdda vssa scn_tg
 xs2p b2 vrefp s2p vdda vssa scn_tg
 xs2n b2 vrefn s2n vdda vssa scn_tg
 
-* CA, two units sampling in the 250 mV range
-xcapa1 ta ba sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcapa2 ta ba sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xsam ta vmid sam vdda vssa scn_tg
+* CA, sampling in the 250 mV range
+xcapa1 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapa2 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapa3 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapa4 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+* bandwidth limit as on C1
+xram ta tam vssa sky130_fd_pr__res_high_po w=0.69 l=126
+xsam tam vmid sam vdda vssa scn_tg
 xsax ta x sax vdda vssa scn_tg
 xsai ba cin sai vdda vssa scn_tg
 xsaz ba vmid saz vdda vssa scn_tg
 
 * C3, hold; bottom plate on y for good
-xcap3 t3 y sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xs3m t3 vmid s3m vdda vssa scn_tg
+xcap3a t3 y sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcap3b t3 y sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+* bandwidth limit as on C1
+xr3m t3 t3m vssa sky130_fd_pr__res_high_po w=0.69 l=126
+xs3m t3m vmid s3m vdda vssa scn_tg
 xs3x t3 x s3x vdda vssa scn_tg
 
 * OTA reset
 xsrst x y vmid srst vdda vssa scn_tee
 
-* dummy units of the array
-xcapd1 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcapd2 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcapd3 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-
-* estimated wire loads, removed once the block is drawn
-cwx x vssa 40f
-cwy y vssa 60f
-cwcin cin vssa 30f
-cwt1 t1 vssa 10f
-cwt2 t2 vssa 10f
-cwta ta vssa 15f
-cwt3 t3 vssa 10f
-cwb1 b1 vssa 8f
-cwb2 b2 vssa 8f
-cwba ba vssa 15f
-cwc0 c0 vssa 20f
-cwc1 c1 vssa 20f
-cwc2 c2 vssa 20f
-cwc3 c3 vssa 20f
-cws1m s1m vssa 20f
-cws1x s1x vssa 20f
-cws1i s1i vssa 20f
-cws1y s1y vssa 20f
-cws2m s2m vssa 20f
-cws2x s2x vssa 20f
-cws2i s2i vssa 20f
-cws2y s2y vssa 20f
-cws2z s2z vssa 20f
-cws2p s2p vssa 20f
-cws2n s2n vssa 20f
-cwsam sam vssa 20f
-cwsax sax vssa 20f
-cwsai sai vssa 20f
-cwsaz saz vssa 20f
-cws3m s3m vssa 20f
-cws3x s3x vssa 20f
-cwsrst srst vssa 20f
+* dummy units: two inside the core and a ring of twenty around it
+xcapd1 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd2 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd3 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd4 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd5 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd6 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd7 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd8 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd9 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd10 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd11 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd12 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd13 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd14 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd15 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd16 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd17 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd18 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd19 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd20 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd21 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+xcapd22 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 .ends sc_network
