@@ -208,7 +208,9 @@ foreach conf reset hold amplify transfer1v transfer250m
 end
 
 * worst configuration
-compose margins values $pm_reset $pm_hold $pm_amplify $pm_transfer1v $pm_transfer250m
+* Each margin is bracketed, because compose reads "66 -12" as 54, and a
+* configuration without a margin then stops the figure.
+compose margins values ($pm_reset) ($pm_hold) ($pm_amplify) ($pm_transfer1v) ($pm_transfer250m)
 let worst = vecmin(margins)
 
 echo "phase_margin_deg = $&worst"

@@ -38,6 +38,21 @@ agrees with 1e-5 within 0.1 mV, so every bench now runs at 1e-4
 used a print step of 0.5 ns, which ngspice also takes as the largest time
 step; a 20 ns step halved their run time.
 
+Run time of the converter decks
+-------------------------------
+
+The whole DC-level decks passed signoff's 30-minute time-out on a clean
+clone. ngspice tightens trtol from 7 to 1 in any deck with XSPICE devices,
+and the sequencer's bridges are such devices. One conversion of
+``dc_levels_1v`` at tt (11.6 µs) was run four ways through ``signoff sim``
+with the held residue of each of the nine cycles printed: as it was
+(266 s), with KLU (202 s), with ``xtrtol=7`` (159 s), and with both
+(124 s). KLU moved nothing that was printed. ``xtrtol=7`` left the code at
+415 and moved the held residues by at most 0.1 mV up to cycle 4, a
+difference that then doubles each cycle to 1.6 mV in cycle 9, which is
+6 µV or less referred to the input. The converter decks now share
+``benches/converter_harness.spice``, which sets both options.
+
 Operating point of x in the small-signal benches
 ------------------------------------------------
 
@@ -64,18 +79,41 @@ transistor level, the tick counter's top bit missed an edge and the codes
 read 0 or 512. The power bench sets trtol=1, which ngspice already applies on
 its own to decks with XSPICE devices.
 
-Noise above the limit (open)
-----------------------------
+Noise of the 250 mV range
+-------------------------
 
-The noise estimate of the 250 mV range is 115 to 155 µV against 120 µV
-(highest at ff, 85 °C). Per-device ``.noise`` of the 250 mV transfer at tt,
-85 °C puts 397 µV rms on C3, led by the input pair (216 µV and 181 µV), the
-PMOS mirror (132 µV and 115 µV), the second-stage sink (122 µV), the nulling
-resistor (100 µV) and the tail (92 µV), so the OTA's thermal noise over its
-closed-loop bandwidth sets the figure, at about twice the plan's estimate.
-Halving the bandwidth with a larger Miller capacitor would bring the noise
-near 110 µV, but a hand estimate from the present margin (0.0003 LSB left at
-the end of the 250 mV transfer at ss) says about 0.5 LSB would then be left
-unsettled. Neither was simulated. The fix belongs to the OTA's corner work:
-less transconductance in the mirror and the sink for the same current, and
-then the bandwidth that settling still allows.
+The row ``noise_250m`` (at most 120 µV, estimate) is worked in attempts, each
+recorded here with its figures.
+
+*Attempt 1, first cut.* The estimate was 115 to 155 µV on the schematic,
+highest at ff, 85 °C (sampling 51, transfer 104, hold 88, amplify 53 µV).
+Per-device ``.noise`` of the transfer at tt, 85 °C put 397 µV rms on C3, led
+by the input pair. Halving the loop bandwidth with a larger Miller capacitor
+was estimated to leave about 0.5 LSB unsettled and was not simulated.
+
+*Attempt 2, sampling bandwidth.* The per-device split was repeated at ff,
+85 °C for the hold as well as the transfer. In the hold, the nulling
+resistor (249 µV at y), the second-stage sink (220 µV) and the tail
+(198 µV) came close to the input pair (333 µV). These are wideband terms.
+Above the loop's crossover the Miller capacitor ties n1 to out, the output
+device acts as a diode, and the nulling resistor's noise reaches y with a
+gain near one (Rz·gm6 ≈ 7). The sampling capacitors then see y through
+nothing but the switch resistance, about 100 MHz of bandwidth. A larger
+Miller capacitor lowers only the in-loop part, so the fix limits the
+bandwidth of the sample instead. A 60 kΩ ``res_high_po`` now sits between
+each top plate and its switch to VMID (s1m, s2m, sam, s3m), which gives a
+30 ns time constant with 0.5 pF and leaves 16 time constants in a phase.
+The resistors are outside every feedback loop, because the switches on x
+connect to the top plates directly. On the schematic the estimate fell to
+68.7 to 104.3 µV (ff, 85 °C: sampling 52, transfer 72, hold 45, amplify
+31 µV), from ``signoff sim`` of ``noise`` at every corner. The phase margin
+rose from 66° to 75.5° (worst, ff, 85 °C), because y no longer sees the
+sampling capacitors directly, and ``settling`` read 0.015 LSB at ss against
+0.0004 LSB before, still far inside 0.25 LSB.
+
+The resistor was first placed on the VMID side of the switch. That moved
+the held value of the settling bench's transfer by −11 mV at ff, because the
+switch's channel charge could no longer leave through a stiff VMID and went
+into the capacitor. On the capacitor side, VMID takes the charge, and the
+held value moved by +1.2 to +1.9 mV over the three corners against +0.2 to
++6.1 mV without the resistors.

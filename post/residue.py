@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Doubling error and decision-level figures from the log of the residue deck."""
+
+import argparse
+import os
+import re
+import sys
+
+from dc_levels import LogError, read_values, take
+
+# ideal decision levels lie at VMID +- Vref/4
+DECISION_SIDES = ("hi", "lo")
+
+
+def pairs(values):
+    """Held residue before and after each amplify, with its digit."""
+    found = []
+    chains = sorted({int(match[1]) for match in (re.match(r"held_(\d+)_\d+$", name) for name in values) if match})
+    if not chains:
+        raise LogError("no held residues in the log")
+    for chain in chains:
+        cycles = sorted(int(name.rsplit("_", 1)[1]) for name in values if name.startswith(f"held_{chain}_"))
+        if cycles != list(range(len(cycles))) or len(cycles) < 2:
+            raise LogError(f"chain {chain} has held residues {cycles}")
+        for cycle in cycles[1:]:
+            raw = take(values, f"digit_{chain}_{cycle}")
+            digit = round(raw)
+            if abs(raw - digit) > 0.05 or digit not in (-1, 0, 1):
+                raise LogError(f"digit_{chain}_{cycle} = {raw} is not a digit")
+            before = take(values, f"held_{chain}_{cycle - 1}")
+            after = take(values, f"held_{chain}_{cycle}")
+            found.append((before, digit, after))
+    return found
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-12:
+            raise LogError("the held residues do not determine the fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][k] * solution[k] for k in range(row + 1, size))
+        solution[row] = (rows[row][size] - known) / rows[row][row]
+    return solution
+
+
+def fit(points, vref):
+    """Least squares of after = gain*before - digit*reference*vref + offset."""
+    digits = {digit for _, digit, _ in points}
+    if digits != {-1, 0, 1}:
+        raise LogError(f"digits {sorted(digits)} do not cover -1, 0 and +1")
+    if len(points) < 4:
+        raise LogError("fewer than four held pairs")
+    basis = [(before, -digit * vref, 1.0) for before, digit, _ in points]
+    targets = [after for _, _, after in points]
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * target for row, target in zip(basis, targets)) for i in range(3)]
+    gain, reference, offset = solve(normal, right)
+    residual = max(abs(target - sum(c * x for c, x in zip((gain, reference, offset), row)))
+                   for row, target in zip(basis, targets))
+    return gain, reference, offset, residual
+
+
+def figures(values):
+    vref = take(values, "vref")
+    if vref <= 0:
+        raise LogError(f"vref = {vref} is not a reference")
+    gain, reference, offset, residual = fit(pairs(values), vref)
+    levels = {side: take(values, f"decision_{side}_mv") for side in DECISION_SIDES}
+    worst = max(DECISION_SIDES, key=lambda side: abs(levels[side]))
+    return {
+        "epsilon_pct": (gain / 2 - 1) * 100,
+        "ref_gain_error_pct": (reference - 1) * 100,
+        "cycle_offset_mv": offset * 1e3,
+        "fit_residual_mv": residual * 1e3,
+        "decision_error_mv": abs(levels[worst]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log", nargs="?")
+    args = parser.parse_args(argv)
+    log = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(log, errors="replace") as handle:
+            results = figures(read_values(handle.read()))
+    except (OSError, LogError) as error:
+        print(f"residue: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
