@@ -32,10 +32,4 @@ X7 out ibias vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6
 Xrz n1 nc vssa sky130_fd_pr__res_high_po w=1.41 l=30
 * 1.17 pF with its bottom plate on out, where the plate's parasitic does no harm
 Xcc nc out sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-
-* estimated wire loads, removed once the block is drawn
-Cw1 n1 vssa 10f
-Cw2 out vssa 20f
-Cw3 tail vssa 5f
-Cw4 n1d vssa 5f
 .ends ota
