@@ -13,7 +13,7 @@ RANGE    ?= 1v
 
 BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char
 
-.PHONY: all rtl netlist layout convert test signoff pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl netlist layout plots convert crossed test signoff pending clean $(addprefix bench-,$(BENCHES))
 
 all: rtl netlist layout
 
@@ -42,6 +42,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
 
+# layout pictures for the documents
+plots: layout
+	for cell in $(LAYOUTS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
 # project tests
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +53,12 @@ test: all
 # one conversion of VIN in RANGE (1v or 250m) at CORNER
 convert: all
 	signoff sim benches/convert.toml convert --corner $(CORNER) --at vin=$(VIN) --at low_range=$(if $(filter 250m,$(RANGE)),1,0)
+
+# each block's shortest bench at the crossed corners of benches/crossed.toml
+CROSSED := ss_hot,ff_cold,ff_low_supply,ss_low_rc,ff_high_rc,sf,fs
+
+crossed: all
+	signoff sim benches/crossed.toml ota_loop settling phase_gen_timing comparator_char residue --corner $(CROSSED) --samples 0 --out build/crossed
 
 # one bench at one corner, on the schematic
 $(addprefix bench-,$(BENCHES)): bench-%: all

@@ -16,6 +16,16 @@ xsn a enp b vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xsp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends scn_tg
 
+* Top-plate switch to VMID. The sampling resistor sets the bandwidth, so the
+* pair can be small, and 3/3.6 um centres the injected charge: the full size
+* left +4 to +28 codes of offset and 1/1.2 um left -24 to -14 codes in the
+* 250 mV range over the corners.
+.subckt scn_tgtop a b en vdda vssa
+xdrv en enp enb vdda vssa scn_drv
+xsn a enp b vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+.ends scn_tgtop
+
 * reset tee: x to y through two gates, middle node held at VMID while open
 .subckt scn_tee x y vmid en vdda vssa
 xdrv en enp enb vdda vssa scn_drv
@@ -45,7 +55,7 @@ xcap1b t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 * sampling bandwidth limit: 60 kohm with 0.5 pF (30 ns) keeps the OTA's
 * wideband noise off the sample
 xr1m t1 t1m vssa sky130_fd_pr__res_high_po w=0.69 l=126
-xs1m t1m vmid s1m vdda vssa scn_tg
+xs1m t1m vmid s1m vdda vssa scn_tgtop
 xs1x t1 x s1x vdda vssa scn_tg
 xs1i b1 cin s1i vdda vssa scn_tg
 xs1y b1 y s1y vdda vssa scn_tg
@@ -55,7 +65,7 @@ xcap2a t2 b2 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 xcap2b t2 b2 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 * bandwidth limit as on C1
 xr2m t2 t2m vssa sky130_fd_pr__res_high_po w=0.69 l=126
-xs2m t2m vmid s2m vdda vssa scn_tg
+xs2m t2m vmid s2m vdda vssa scn_tgtop
 xs2x t2 x s2x vdda vssa scn_tg
 xs2i b2 cin s2i vdda vssa scn_tg
 xs2y b2 y s2y vdda vssa scn_tg
@@ -70,7 +80,7 @@ xcapa3 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 xcapa4 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 * bandwidth limit as on C1
 xram ta tam vssa sky130_fd_pr__res_high_po w=0.69 l=126
-xsam tam vmid sam vdda vssa scn_tg
+xsam tam vmid sam vdda vssa scn_tgtop
 xsax ta x sax vdda vssa scn_tg
 xsai ba cin sai vdda vssa scn_tg
 xsaz ba vmid saz vdda vssa scn_tg
@@ -80,7 +90,7 @@ xcap3a t3 y sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 xcap3b t3 y sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 * bandwidth limit as on C1
 xr3m t3 t3m vssa sky130_fd_pr__res_high_po w=0.69 l=126
-xs3m t3m vmid s3m vdda vssa scn_tg
+xs3m t3m vmid s3m vdda vssa scn_tgtop
 xs3x t3 x s3x vdda vssa scn_tg
 
 * OTA reset

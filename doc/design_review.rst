@@ -75,8 +75,10 @@ and its item stands in ``signoff/pending``.
      - minor
      - Comparator offset ≤ 20 mV at 3σ, so each decision level stays within
        ±36 mV.
-     - Not yet covered: the model's linearity rows with block thresholds are
-       not built yet.
+     - ``residue`` finds both decision levels with the ladder in 20
+       mismatch samples at tt, ss and ff, and the row ``decision_levels``
+       holds each within ±36 mV. The model's linearity rows with block
+       thresholds are not built yet.
    * - 8
      - At the end of φ2 the switches on x opened on the same late edge as
        the bottom-plate switches, so a bottom-plate switch could open first
@@ -90,6 +92,87 @@ and its item stands in ``signoff/pending``.
        its copy, so the order holds at the switches.
      - ``phase_gen_timing`` measures the order at every corner, and the
        rows ``phase_early_to_middle`` and ``phase_middle_to_late`` hold each
-       step at 1 ns or more (1.28 ns and 1.44 ns at ff). The model's ε, taken
-       from one held value to the next so that this edge is included, is not
-       built yet.
+       step at 1 ns or more (1.28 ns and 1.44 ns at ff). ``residue`` takes ε
+       from one held value to the next with the enables in this order, and
+       the row ``doubling_error`` holds it within ±0.47 % in 20 mismatch
+       samples at each corner.
+
+Review of the first cut
+-----------------------
+
+The first cut, in which every block was a schematic, was reviewed against
+the specification with its sign-off logs. Each finding below gives the case
+that failed, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A clean clone ended in SIGNOFF FAIL, because all six DC-level runs
+       passed signoff's 30-minute time-out. ngspice ran the decks at
+       trtol=1, which it forces on decks with XSPICE devices.
+     - serious
+     - The converter decks share ``benches/converter_harness.spice`` with
+       ``xtrtol=7`` and KLU, which halved a conversion with no code moved
+       (design notes, run time of the converter decks). Each DC-level bench
+       has ``minutes = 60``.
+     - CI on a clean clone, with each DC-level run time in its closing note.
+   * - 2
+     - ``noise_250m`` read 155 µV at ff, 85 °C against 120 µV.
+     - serious
+     - A 60 kΩ resistor between each top plate and its VMID switch limits
+       the bandwidth at which the sampling capacitors see the OTA's wideband
+       noise (design notes, noise of the 250 mV range).
+     - ``noise`` at every corner and both temperature ends, extracted, and
+       ``transfer_settling``.
+   * - 3
+     - The reset configuration had the least phase margin (66.0° at ss,
+       −20 °C) and was the most sensitive to capacitance on x, which the
+       layout adds.
+     - serious
+     - The sampling resistors take C3 off y above a few MHz, which raised
+       the reset margin. The OTA's own analog configuration holds its
+       follower margin with the drawn network's load.
+     - ``ota_loop`` on the extracted OTA and network, and
+       ``follower_phase_margin`` in ``signoff/ota.toml``.
+   * - 4
+     - The planted OTA fault patched only the schematic, which stops being
+       simulated once the OTA is drawn.
+     - serious
+     - The patch writes the same slip into ``cells/ota.spice`` and
+       ``layout/ota.tcl`` and is rebuilt with ``make layout``. The new layout
+       fault sits in the network's layout script and is caught by LVS.
+     - The faults check of ``signoff/pudcyc.toml`` and of
+       ``signoff/sc_network.toml``.
+   * - 5
+     - The offset ran from −0.3 to 19.3 codes in the 250 mV range, which
+       with the OTA's 3σ offset brought the level at code 974 within one
+       code of clipping at ff.
+     - moderate
+     - See the design notes (offset and range margin).
+     - ``dc_levels_1v`` and ``dc_levels_250m`` print ``offset_lsb``,
+       ``lowest_code`` and ``highest_code`` at every corner.
+   * - 6
+     - Converting one level took half an hour, because the only way was the
+       nine-conversion DC-level deck.
+     - minor
+     - ``make convert VIN=… RANGE=… CORNER=…`` converts one level in about
+       five minutes and prints the code beside the ideal code.
+     - Run by hand, not in CI.
+   * - 7
+     - The measurements of ``settling`` and ``phase_gen_timing`` and the
+       worst-of-five choice of ``ota_loop`` had no known-answer tests.
+     - minor
+     - Tests on small circuits with known answers, in both orders wherever
+       a worst is picked, and with missing inputs that must fail. The
+       worst-of-five test found that ``compose`` read a negative margin
+       wrongly, which is now fixed.
+     - ``tests/test_settling_measure.py``,
+       ``tests/test_phase_gen_timing_measure.py``,
+       ``tests/test_ota_loop_worst.py``.

@@ -18,6 +18,8 @@ set res_pitch   3.56   ;# resistor rows, guard rings 0.4 apart
 # Switch devices, as in the schematic
 set pass_n   {w 5 l 0.15}
 set pass_p   {w 6 l 0.35}
+set top_n    {w 3 l 0.15}    ;# top-plate switches to VMID, small for less injection
+set top_p    {w 3.6 l 0.35}
 set shunt_n  {w 2 l 0.15}
 set shunt_p  {w 2 l 0.35}
 set driver_n {w 1 l 0.15}
@@ -34,8 +36,8 @@ array set bottom_net {c1 b1 c2 b2 ca ba c3 y d vssa}
 # on a top plate, the bottom bank every switch on a bottom plate.
 set top_bank {
     {tee srst x y vmid}
-    {tg sam tam vmid} {tg s3m t3m vmid} {tg s1m t1m vmid} {tg s1x t1 x}
-    {tg s2x t2 x} {tg s2m t2m vmid} {tg s3x t3 x} {tg sax ta x}
+    {tgtop sam tam vmid} {tgtop s3m t3m vmid} {tgtop s1m t1m vmid} {tg s1x t1 x}
+    {tg s2x t2 x} {tgtop s2m t2m vmid} {tg s3x t3 x} {tg sax ta x}
 }
 
 # Series resistors between the top plates and their VMID switches, top row
@@ -245,10 +247,12 @@ device_cell sc_network_driver_n sky130_fd_pr__nfet_01v8 $driver_n {topc 1 botc 0
 device_cell sc_network_driver_p sky130_fd_pr__pfet_01v8 $driver_p {topc 0 botc 1}
 device_cell sc_network_pass_n sky130_fd_pr__nfet_01v8_lvt $pass_n {topc 1 botc 0}
 device_cell sc_network_pass_p sky130_fd_pr__pfet_01v8_lvt $pass_p {topc 0 botc 1}
+device_cell sc_network_top_n sky130_fd_pr__nfet_01v8_lvt $top_n {topc 1 botc 0}
+device_cell sc_network_top_p sky130_fd_pr__pfet_01v8_lvt $top_p {topc 0 botc 1}
 device_cell sc_network_shunt_n sky130_fd_pr__nfet_01v8_lvt $shunt_n {topc 1 botc 0}
 device_cell sc_network_shunt_p sky130_fd_pr__pfet_01v8_lvt $shunt_p {topc 0 botc 1}
 
-# Transmission gate with its driver
+# Transmission gates with their drivers, the smaller one for the top plates
 load sc_network_tg
 set c3 [column 3]
 driver $c3
@@ -259,6 +263,17 @@ strip_contact [expr {$c3+0.22}] $yb
 drop [expr {$c3+0.22}] $yb [expr {$c3+1.3}]
 rails $tg_width
 save sc_network_tg
+
+load sc_network_tgtop
+set c3 [column 3]
+driver $c3
+lassign [pass_pair $c3 top $top_n $top_p $level(enp) $level(enb)] ya yb
+strip_contact [expr {$c3-0.22}] $ya
+drop [expr {$c3-0.22}] $ya [expr {$c3-1.3}]
+strip_contact [expr {$c3+0.22}] $yb
+drop [expr {$c3+0.22}] $yb [expr {$c3+1.3}]
+rails $tg_width
+save sc_network_tgtop
 
 # Reset tee: x to mid, mid to y, and the shunt from mid to vmid with
 # inverted gates on the outer lines
@@ -416,7 +431,7 @@ proc place_bank {bank x0 y0 flip band} {
         set kind [lindex $entry 0]
         set enable [lindex $entry 1]
         set nets [lrange $entry 2 end]
-        if {$kind == "tg"} {
+        if {$kind == "tg" || $kind == "tgtop"} {
             set width $tg_width
             set drops [list [expr {[column 3]-1.3}] [expr {[column 3]+1.3}]]
             set en_x [column 1]
