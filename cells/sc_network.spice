@@ -78,8 +78,8 @@ xcapa1 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 xcapa2 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 xcapa3 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
 xcapa4 ta ba sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
-* bandwidth limit as on C1
-xram ta tam vssa sky130_fd_pr__res_high_po w=0.69 l=126
+* bandwidth limit as on C1, with half the resistance for twice the capacitance
+xram ta tam vssa sky130_fd_pr__res_high_po w=0.69 l=63
 xsam tam vmid sam vdda vssa scn_tgtop
 xsax ta x sax vdda vssa scn_tg
 xsai ba cin sai vdda vssa scn_tg

@@ -117,3 +117,58 @@ switch's channel charge could no longer leave through a stiff VMID and went
 into the capacitor. On the capacitor side, VMID takes the charge, and the
 held value moved by +1.2 to +1.9 mV over the three corners against +0.2 to
 +6.1 mV without the resistors.
+
+Offset of the top-plate switches
+--------------------------------
+
+The offset of the first cut grew with the corner, from −0.3 codes at ss to
+19.3 codes at ff in the 250 mV range, and the OTA's systematic offset was
+near zero (y rested 0.07 mV from VMID in the reset at ff, 85 °C). The
+growth comes from the top-plate switches. Their PMOS, sized for resistance
+at VMID, carries more channel and overlap charge than the NMOS, and the
+imbalance grows with the supply. With the sampling resistors in place the
+mid-scale offset of ``make convert`` in the 250 mV range was +13, +4 and
++28 codes at tt, ss and ff, so the resistors made it worse. The resistors
+now set the sampling bandwidth, so the switch's own resistance matters
+little, and a smaller pair injects less. At 1/1.2 µm the offset was −22,
+−24 and −14 codes, and at 3/3.6 µm, which the four top-plate switches now
+use, it is −3, −10 and +9 codes.
+
+Load of the OTA's follower row
+------------------------------
+
+The first stand-in load of the OTA's own row (1.5 pF on out and 0.5 pF on
+inn) missed 60° at ff, 85 °C (52.8°) on the schematic and extracted, while
+the reset configuration of ``ota_loop`` with the real network read 67° or
+more. The load had been guessed before the network was drawn. The row now
+uses 0.5 pF on out, C3 as if it sat on y directly, and 0.2 pF on inn, which
+covers the 112 to 175 fF that the drawn network puts on x.
+
+Capacitance on x of the drawn network
+-------------------------------------
+
+The network's row on x first held the 151.8 fF of the schematic's
+estimated wire loads. The drawn network with the sampling resistors puts
+165 to 175 fF there, 19 fF of it the bodies of the resistors on t1 and t2,
+which hang on x in the amplify configuration. The converter rows are
+judged with this drawn network, and the row now holds it within 10 %
+(190 fF).
+
+Crossed corners
+---------------
+
+Each block's shortest bench (``ota_loop``, ``settling``,
+``phase_gen_timing``, ``comparator_char`` and ``residue``) was run once, with
+the OTA and the network extracted, at seven corners where process, supply,
+temperature and passives pull apart (``make crossed``, corners in
+``benches/crossed.toml``): ss at 1.62 V and 85 °C with high R and C, ff at
+1.98 V and −20 °C with low R and C, ff at 1.62 V and 85 °C with low R and C,
+ss at 1.62 V and −20 °C with low R and C, ff at 1.98 V and 85 °C with high R
+and C, and sf and fs at 1.62 V and −20 °C. Every row of those benches was met
+and no block stopped working. The closest were ``phase_delay`` at 14.81 ns
+(limit 15) for ss with low R and C, ``phase_nonoverlap`` at 3.22 ns (limit 3)
+for ff at −20 °C, and the reset-loop phase margin at 66.2° (limit 60) for ss
+with low R and C. ε stayed between −0.22 % and −0.07 %. The largest cycle
+offset, 16.8 mV at y, came at ff, 1.62 V and 85 °C, where the NMOS of the
+top-plate switches has the least gate drive against its PMOS. The run took
+814 s on a loaded machine and is not part of CI.

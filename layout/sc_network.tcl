@@ -12,7 +12,6 @@ set tee_width   12.2
 set first_column 1.15  ;# devices 2.3 apart, so that neighbouring guard rings keep diff/tap spacing
 set column_pitch 2.3
 set bus_pitch   1.0
-set res_length  63     ;# two strips in series make the 126 um of the schematic
 set res_pitch   3.56   ;# resistor rows, guard rings 0.4 apart
 
 # Switch devices, as in the schematic
@@ -41,9 +40,11 @@ set top_bank {
 }
 
 # Series resistors between the top plates and their VMID switches, top row
-# first: inner net, top plate, side of the switch on which the body lies
+# first: inner net, top plate, side of the switch on which the body lies,
+# strip length. Two strips in series make the schematic's length, 126 um for
+# the single units and 63 um for CA, which has twice their capacitance.
 set resistors {
-    {tam ta right} {t3m t3 right} {t1m t1 right} {t2m t2 left}
+    {tam ta right 31.5} {t3m t3 right 63} {t1m t1 right 63} {t2m t2 left 63}
 }
 set bottom_bank {
     {tg c0 col0 cin} {tg c1 col1 cin} {tg c2 col2 cin} {tg c3 col3 cin}
@@ -312,8 +313,10 @@ save sc_network_tee
 # Capacitor unit
 device_cell sc_network_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size] {}
 
-# Resistor: two strips in one guard ring, joined at one end in the top cell
-device_cell sc_network_res sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $res_length nx 2] {guard 1}
+# Resistors: two strips in one guard ring, joined at one end in the top cell
+foreach length [lsort -unique [lmap entry $resistors {lindex $entry 3}]] {
+    device_cell sc_network_res_[string map {. p} $length] sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $length nx 2] {guard 1}
+}
 
 # Top cell
 load sc_network
@@ -496,20 +499,21 @@ set bottom_bank_end [place_bank $bottom_bank $bottom_bank_x $bottom_bank_y 1 bot
 
 # Draw the resistors, turned so that the strips run along x, with the open
 # end under the switch. The upper strip's head takes the switch and the
-# lower strip's head drops to the top-plate bus. 32.4975 is the distance
-# from the middle of a strip to the centre of its head, and 34.4 reaches
-# past the implant of the guard ring.
-set res_head 32.4975
+# lower strip's head drops to the top-plate bus. Half a strip and 0.9975
+# is the distance from the middle of a strip to the centre of its head, and
+# half a strip and 2.9 reaches past the implant of the guard ring.
 set res_spans {}
 foreach entry $resistors {
-    lassign $entry inner plate side
+    lassign $entry inner plate side length
+    set res_head [expr {$length/2.0 + 0.9975}]
+    set reach [expr {$length/2.0 + 2.9}]
     set xs $res_x($inner)
     set yc $res_y($inner)
     set sign [expr {$side == "right" ? 1 : -1}]
     set xc [expr {$xs - 0.5 + $sign*$res_head}]
     box values ${xc}um ${yc}um ${xc}um ${yc}um
-    getcell sc_network_res 90 child 0 0 parent ${xc}um ${yc}um
-    lappend res_spans [list [expr {$xc-34.4}] [expr {$xc+34.4}]]
+    getcell sc_network_res_[string map {. p} $length] 90 child 0 0 parent ${xc}um ${yc}um
+    lappend res_spans [list [expr {$xc-$reach}] [expr {$xc+$reach}]]
 
     # join the strips at the far end
     set far_x [expr {$xc + $sign*$res_head}]

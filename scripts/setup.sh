@@ -11,16 +11,18 @@ echo "setup: Python packages"
 python3 -m pip install --quiet --disable-pip-version-check pytest
 
 # The simulators and the kit come with the machine image: ngspice 45 with its
-# Icarus bridge for d_cosim, Icarus Verilog 13, Yosys with read_slang, signoff.
+# Icarus bridge for d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic
+# and netgen for the drawn blocks, KLayout for their DRC, signoff.
 echo "setup: tools of the machine image"
 missing=0
-for tool in ngspice iverilog vvp yosys signoff; do
+for tool in ngspice iverilog vvp yosys magic netgen klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is missing" >&2
         missing=1
     fi
 done
-for file in /usr/local/lib/ngspice/ivlng.so "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"; do
+for file in /usr/local/lib/ngspice/ivlng.so "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" \
+    "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc"; do
     if [ ! -e "$file" ]; then
         echo "setup: $file is missing" >&2
         missing=1
