@@ -254,27 +254,21 @@ device_cell sc_network_shunt_n sky130_fd_pr__nfet_01v8_lvt $shunt_n {topc 1 botc
 device_cell sc_network_shunt_p sky130_fd_pr__pfet_01v8_lvt $shunt_p {topc 0 botc 1}
 
 # Transmission gates with their drivers, the smaller one for the top plates
-load sc_network_tg
-set c3 [column 3]
-driver $c3
-lassign [pass_pair $c3 pass $pass_n $pass_p $level(enp) $level(enb)] ya yb
-strip_contact [expr {$c3-0.22}] $ya
-drop [expr {$c3-0.22}] $ya [expr {$c3-1.3}]
-strip_contact [expr {$c3+0.22}] $yb
-drop [expr {$c3+0.22}] $yb [expr {$c3+1.3}]
-rails $tg_width
-save sc_network_tg
-
-load sc_network_tgtop
-set c3 [column 3]
-driver $c3
-lassign [pass_pair $c3 top $top_n $top_p $level(enp) $level(enb)] ya yb
-strip_contact [expr {$c3-0.22}] $ya
-drop [expr {$c3-0.22}] $ya [expr {$c3-1.3}]
-strip_contact [expr {$c3+0.22}] $yb
-drop [expr {$c3+0.22}] $yb [expr {$c3+1.3}]
-rails $tg_width
-save sc_network_tgtop
+proc gate_cell {name kind nsize psize} {
+    global level tg_width
+    load $name
+    set c3 [column 3]
+    driver $c3
+    lassign [pass_pair $c3 $kind $nsize $psize $level(enp) $level(enb)] ya yb
+    strip_contact [expr {$c3-0.22}] $ya
+    drop [expr {$c3-0.22}] $ya [expr {$c3-1.3}]
+    strip_contact [expr {$c3+0.22}] $yb
+    drop [expr {$c3+0.22}] $yb [expr {$c3+1.3}]
+    rails $tg_width
+    save $name
+}
+gate_cell sc_network_tg pass $pass_n $pass_p
+gate_cell sc_network_tgtop top $top_n $top_p
 
 # Reset tee: x to mid, mid to y, and the shunt from mid to vmid with
 # inverted gates on the outer lines

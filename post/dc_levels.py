@@ -76,21 +76,26 @@ def figures(values, scale):
     }
 
 
+def report(tool, log, compute):
+    """Print the figures that compute draws from a log's values; 1 when the log is missing or short."""
+    log = log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(log, errors="replace") as handle:
+            results = compute(read_values(handle.read()))
+    except (OSError, LogError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scale", choices=sorted(LSB_V))
     parser.add_argument("log", nargs="?")
     args = parser.parse_args(argv)
-    log = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(log, errors="replace") as handle:
-            results = figures(read_values(handle.read()), args.scale)
-    except (OSError, LogError) as error:
-        print(f"dc_levels: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("dc_levels", args.log, lambda values: figures(values, args.scale))
 
 
 if __name__ == "__main__":

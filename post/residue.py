@@ -2,11 +2,10 @@
 """Doubling error and decision-level figures from the log of the residue deck."""
 
 import argparse
-import os
 import re
 import sys
 
-from dc_levels import LogError, read_values, take
+from dc_levels import LogError, read_values, report, take
 
 # ideal decision levels lie at VMID +- Vref/4
 DECISION_SIDES = ("hi", "lo")
@@ -89,16 +88,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?")
     args = parser.parse_args(argv)
-    log = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(log, errors="replace") as handle:
-            results = figures(read_values(handle.read()))
-    except (OSError, LogError) as error:
-        print(f"residue: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("residue", args.log, figures)
 
 
 if __name__ == "__main__":
