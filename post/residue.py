@@ -5,7 +5,7 @@ import argparse
 import re
 import sys
 
-from dc_levels import LogError, report, take
+from dc_levels import LogError, read_values, report, take
 
 # ideal decision levels lie at VMID +- Vref/4
 DECISION_SIDES = ("hi", "lo")
