@@ -13,7 +13,7 @@ rbias ibias 0 10meg
 cbias ibias 0 1p
 
 * Reset configuration, out tied back to inn through the probe. The drawn
-* network puts 112 to 175 fF on x, and C3 is counted at 0.5 pF as if it sat
+* network puts 120 to 169 fF on x, and C3 is counted at 0.5 pF as if it sat
 * on y directly, although its 60 kohm sampling resistor hides most of it
 * above a few MHz.
 xota vmid inn out ibias nbias vdda 0 ota

@@ -118,6 +118,13 @@ into the capacitor. On the capacitor side, VMID takes the charge, and the
 held value moved by +1.2 to +1.9 mV over the three corners against +0.2 to
 +6.1 mV without the resistors.
 
+With the OTA and the network drawn and extracted, ``signoff run`` at commit
+62a710c gives 66.5 to 100.8 µV (ff, 85 °C), so the row is met in this
+second attempt. Extraction moved the estimate at ff, 85 °C from 104.3 to
+100.8 µV, and the worst phase margin, always the reset configuration, from
+75.5° (ff, 85 °C) to 74.0° (ss, −20 °C). ε from the residue bench stayed
+within −0.19 % and +0.013 % over 20 samples at each corner.
+
 Offset of the top-plate switches
 --------------------------------
 
@@ -142,17 +149,17 @@ inn) missed 60° at ff, 85 °C (52.8°) on the schematic and extracted, while
 the reset configuration of ``ota_loop`` with the real network read 67° or
 more. The load had been guessed before the network was drawn. The row now
 uses 0.5 pF on out, C3 as if it sat on y directly, and 0.2 pF on inn, which
-covers the 112 to 175 fF that the drawn network puts on x.
+covers the 120 to 169 fF that the drawn network puts on x.
 
 Capacitance on x of the drawn network
 -------------------------------------
 
 The network's row on x first held the 151.8 fF of the schematic's
 estimated wire loads. The drawn network with the sampling resistors puts
-165 to 175 fF there, 19 fF of it the bodies of the resistors on t1 and t2,
-which hang on x in the amplify configuration. The converter rows are
-judged with this drawn network, and the row now holds it within 10 %
-(190 fF).
+159 to 169 fF there, about 19 fF of it the bodies of the resistors on t1
+and t2, which hang on x in the amplify configuration. The converter rows
+are judged with this drawn network, and the row now holds 190 fF, which
+leaves about 12 % to a redrawn layout.
 
 Crossed corners
 ---------------
@@ -172,3 +179,31 @@ with low R and C. ε stayed between −0.22 % and −0.07 %. The largest cycle
 offset, 16.8 mV at y, came at ff, 1.62 V and 85 °C, where the NMOS of the
 top-plate switches has the least gate drive against its PMOS. The run took
 814 s on a loaded machine and is not part of CI.
+
+Gain error of the 250 mV range at ss
+------------------------------------
+
+The first whole run with the drawn network read 1.85 LSB in
+``dc_levels_250m`` at ss (limit 1.5), with a gain error of −1.0 % and codes
+53 and 966 for the levels of codes 50 and 974. CA had one 60 kΩ resistor for
+its four half units, so its sampling time constant was twice that of C1 and
+C2, and at ss with high resistance it had not settled when its top-plate
+switch opened: its top plate read 0.59 mV from VMID at the end of the
+sample in the settling bench, where C1 and C2 were within 0.06 mV. CA's
+resistor is now half as long (30 kΩ). ``make convert`` at ss in the 250 mV
+range then gave codes 50 and 972 for the same two levels.
+
+OTA offset of the drawn pair
+----------------------------
+
+The row ``ota_offset`` holds the OTA's input offset within ±3.7 mV at
+3σ about the mean over 20 samples. On the schematic σ was 1.14 mV and the
+bounds were −3.73 to +3.32 mV at the worst corner (ss). With the drawn OTA
+σ rose to 1.29 mV and the mean to −0.52 mV, so the bounds reach −4.46 mV
+at ss, −4.31 mV at tt and −4.19 mV at ff. The likely cause is that the
+drawn pair and mirror are split into fingers, each with its own draw, and
+that the kit's mismatch is stronger for narrow devices than 1/√(W·L)
+alone gives. This was not checked. The row stands in ``signoff/pending`` after
+this first attempt. A larger pair and mirror, drawn in fewer and wider
+fingers, is the next step, checked against the reset-loop phase margin
+and the noise.

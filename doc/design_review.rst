@@ -155,7 +155,11 @@ that failed, its severity, the fix and the run that covers it.
        with the OTA's 3σ offset brought the level at code 974 within one
        code of clipping at ff.
      - moderate
-     - See the design notes (offset and range margin).
+     - The top-plate switches to VMID are smaller (3/3.6 µm), so their
+       injection is smaller, and their resistors send the rest of it to VMID.
+       The offset now runs from −1.5 to 17.8 codes in the 250 mV range, and
+       the range margin with the 3σ OTA offset is 1.3 codes at the upper end
+       of that range at ff (design notes, offset of the top-plate switches).
      - ``dc_levels_1v`` and ``dc_levels_250m`` print ``offset_lsb``,
        ``lowest_code`` and ``highest_code`` at every corner.
    * - 6
