@@ -11,7 +11,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 VIN      ?= 0.8
 RANGE    ?= 1v
 
-BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char
+BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char residue
 
 .PHONY: all rtl netlist layout plots convert crossed test signoff pending clean $(addprefix bench-,$(BENCHES))
 
@@ -52,6 +52,7 @@ test: all
 
 # one conversion of VIN in RANGE (1v or 250m) at CORNER
 convert: all
+	$(if $(filter 1v 250m,$(RANGE)),,$(error RANGE must be 1v or 250m))
 	signoff sim benches/convert.toml convert --corner $(CORNER) --at vin=$(VIN) --at low_range=$(if $(filter 250m,$(RANGE)),1,0)
 
 # each block's shortest bench at the crossed corners of benches/crossed.toml
