@@ -177,8 +177,9 @@ and no block stopped working. The closest were ``phase_delay`` at 14.81 ns
 for ff at −20 °C, and the reset-loop phase margin at 66.2° (limit 60) for ss
 with low R and C. ε stayed between −0.22 % and −0.07 %. The largest cycle
 offset, 16.8 mV at y, came at ff, 1.62 V and 85 °C, where the NMOS of the
-top-plate switches has the least gate drive against its PMOS. The run took
-814 s on a loaded machine and is not part of CI.
+top-plate switches has the least gate drive against its PMOS. The run, at
+commit d64836f before CA's resistor was halved, took 814 s on a loaded
+machine and is not part of CI.
 
 Gain error of the 250 mV range at ss
 ------------------------------------

@@ -48,16 +48,16 @@ The drawn blocks have configurations of their own, run at commit e57018a, whose 
 | sc_network (`signoff/sc_network.toml`) | clean, matched | C2/C1 − 1, within ±0.1 % | 0.030 | 0.027 | 0.034 | yes |
 | sc_network | | capacitance on x in the amplify configuration, at most 190 fF | 169 | 159 | 167 | yes |
 
-Each long bench's run time in that run, on 8 busy cores, and the time-out that signoff gives it:
+`.ci/run` on a clean clone of commit 22b89f4 with an empty HOME took 28.6 minutes on 8 cores and gave the same figures. Each long bench's run time in that run, with every core busy, and the time-out that signoff gives it:
 
 | Bench | Runs | Time of one run | Time-out |
 |---|---|---|---|
-| dc_levels_1v, dc_levels_250m | 3 each | 18 to 19.4 min | 60 min |
-| power | 1 | 26.6 min | 60 min |
-| residue | 60 (20 samples at each corner) | 57 to 85 s | 5 min |
-| phase_gen_timing | 3 | 108 to 121 s | 30 min |
-| comparator_char | 3 | 81 to 101 s | 30 min |
-| ota_loop, settling, noise | 6, 3, 6 | 33 s or less | 30 min |
+| dc_levels_1v, dc_levels_250m | 3 each | 16.5 to 17.6 min | 60 min |
+| power | 1 | 23.8 min | 60 min |
+| residue | 60 (20 samples at each corner) | 41 to 75 s | 5 min |
+| phase_gen_timing | 3 | 85 to 91 s | 30 min |
+| comparator_char | 3 | 78 to 83 s | 30 min |
+| ota_loop, settling, noise | 6, 3, 6 | 32 s or less | 30 min |
 
 ## Set up and run
 
@@ -69,7 +69,7 @@ make convert VIN=0.9 RANGE=1v CORNER=tt
 make test
 ```
 
-`make convert` runs two conversions from reset with every column at `VIN` and reports the second, valid one, with the OTA and the network extracted. `RANGE` is `1v` or `250m` and `CORNER` is `tt`, `ss` or `ff`. It takes about five minutes. `make bench-NAME CORNER=ss` runs one bench at one corner on the schematics. `make crossed` runs each block's shortest bench at seven crossed corners (results in `doc/design_notes.rst`), and `make plots` redraws the layout pictures. `make signoff` runs the whole sign-off (`signoff run signoff/pudcyc.toml`). Only a last line of `SIGNOFF PASS` from `signoff` is signed off. Items that are not met yet are listed in `signoff/pending`, and `make pending` prints them.
+`make convert` runs two conversions from reset with every column at `VIN` and reports the second, valid one, with the OTA and the network extracted. `RANGE` is `1v` or `250m` and `CORNER` is `tt`, `ss` or `ff`. It takes five to eight minutes. `make bench-NAME CORNER=ss` runs one bench at one corner on the schematics. `make crossed` runs each block's shortest bench at seven crossed corners (results in `doc/design_notes.rst`), and `make plots` redraws the layout pictures. `make signoff` runs the whole sign-off (`signoff run signoff/pudcyc.toml`), which takes about 30 minutes on 8 cores. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. Items that are not met yet are listed in `signoff/pending`, and `make pending` prints them.
 
 ## Ports
 
