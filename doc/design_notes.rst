@@ -201,10 +201,11 @@ The row ``ota_offset`` holds the OTA's input offset within ±3.7 mV at
 3σ about the mean over 20 samples. On the schematic σ was 1.14 mV and the
 bounds were −3.73 to +3.32 mV at the worst corner (ss). With the drawn OTA
 σ rose to 1.29 mV and the mean to −0.52 mV, so the bounds reach −4.46 mV
-at ss, −4.31 mV at tt and −4.19 mV at ff. The likely cause is that the
-drawn pair and mirror are split into fingers, each with its own draw, and
-that the kit's mismatch is stronger for narrow devices than 1/√(W·L)
-alone gives. This was not checked. The row stands in ``signoff/pending`` after
+at ss, −4.31 mV at tt and −4.19 mV at ff. A σ from 20 samples is itself
+uncertain by about 16 %, so part of the rise may be the draw. The other
+suspect is that the drawn pair and mirror are split into fingers, each
+with its own draw. Neither was checked, and even the schematic's σ leaves
+no margin against the budget. The row stands in ``signoff/pending`` after
 this first attempt. A larger pair and mirror, drawn in fewer and wider
 fingers, is the next step, checked against the reset-loop phase margin
 and the noise.
