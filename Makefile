@@ -11,9 +11,12 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 VIN      ?= 0.8
 RANGE    ?= 1v
 
-BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char residue
+BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char \
+            linearity dynamic seq_tb seq_reset seq_flow
+DECKS    := dc_levels_1v_deck dc_levels_250m_deck residue decision_levels
 
-.PHONY: all rtl netlist layout plots convert crossed test signoff pending clean $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl netlist layout plots convert crossed test signoff pending clean $(addprefix bench-,$(BENCHES)) \
+        $(addprefix deck-,$(DECKS))
 
 all: rtl netlist layout
 
@@ -59,11 +62,15 @@ convert: all
 CROSSED := ss_hot,ff_cold,ff_low_supply,ss_low_rc,ff_high_rc,sf,fs
 
 crossed: all
-	signoff sim benches/crossed.toml ota_loop settling phase_gen_timing comparator_char residue --corner $(CROSSED) --samples 0 --out build/crossed
+	signoff sim benches/crossed.toml ota_loop settling phase_gen_timing comparator_char linearity --corner $(CROSSED) --samples 0 --out build/crossed
 
 # one bench at one corner, on the schematic
 $(addprefix bench-,$(BENCHES)): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER) --schematic
+
+# a plain deck alone at one corner, with the drawn blocks extracted
+$(addprefix deck-,$(DECKS)): deck-%: all
+	signoff sim benches/convert.toml $* --corner $(CORNER) --samples 0
 
 # the whole sign-off
 signoff: all

@@ -18,9 +18,11 @@ rcol1 col1_s col1 5k
 rcol2 col2_s col2 5k
 rcol3 col3_s col3 5k
 
-.save v(code) v(vmid_s) v(col0_s) v(col1_s) v(col2_s) v(col3_s)
+.save v(code) v(vdda) v(vddd) v(vmid_s) v(col0_s) v(col1_s) v(col2_s) v(col3_s)
 .tran 20n 92u
 .meas tran vmid find v(vmid_s) at=21.4u
+.meas tran ran_vdd find v(vdda) at=21.4u
+.meas tran ran_vddd find v(vddd) at=21.4u
 .meas tran level1_vin find v(col2_s) at=21.4u
 .meas tran level1_code find v(code) at=31.5u
 .meas tran level2_vin find v(col2_s) at=61.4u

@@ -79,6 +79,8 @@ ehold nhold nh1 xnet.b2 xnet.t2 1
 .control
 * sampling, referred to the input as it is
 op
+let ran_vdd = v(vdda)
+print ran_vdd
 let y_mode1 = v(y)
 print y_mode1
 set y1 = "$&y_mode1"

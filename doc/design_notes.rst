@@ -209,3 +209,25 @@ no margin against the budget. The row stands in ``signoff/pending`` after
 this first attempt. A larger pair and mirror, drawn in fewer and wider
 fingers, is the next step, checked against the reset-loop phase margin
 and the noise.
+
+Bound on the doubling error
+---------------------------
+
+The row ``doubling_error`` first held ε within ±0.47 %, the figure that the
+specification gives for 0.6 LSB of DNL. That figure follows the thesis,
+which writes the doubling as 2 + ε, while this project writes it as
+2(1 + ε), so the same DNL comes from half the ε. The model's known-answer
+tests showed it: ε = 0.25 % gives 0.62 LSB of DNL, near ε·2^8. The rows
+``doubling_error`` and ``doubling_error_typical`` now hold ε within
+±0.23 %. The worst ε measured so far, −0.19 % at ff, stays inside.
+
+Planted fault that moves ε
+--------------------------
+
+The first choice was the OTA's output device drawn at the minimum length
+(0.15 µm for 0.5 µm), which gave ε = −0.41 % on the schematic. The OTA's
+layout script places its gate contacts for the lengths it was written
+for, so the shorter device shorted ``out`` to ``vdda`` and LVS, not the
+model, caught the slip. The fault now enters one of C2's half units as an
+inner dummy, in the schematic and in the network's array map alike, which
+LVS matches and which gives ε = −24.9 % at tt.

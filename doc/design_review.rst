@@ -28,8 +28,8 @@ and its item stands in ``signoff/pending``.
        decision-level budget.
      - ``dc_levels_1v`` and ``dc_levels_250m`` convert levels at codes 50 and
        974 and print ``lowest_code`` and ``highest_code``. The linearity
-       bench's ``range_margin_codes`` is not built yet. The largest offset
-       so far is 19 codes in the 250 mV range at ff.
+       bench prints ``range_margin_codes`` for every corner and mismatch
+       sample, and the row ``range_margin`` holds it at zero or more.
    * - 2
      - An over-range conversion leaves charge on x for the next column,
        because x has no DC path and is no virtual ground while y is clipped.
@@ -47,8 +47,9 @@ and its item stands in ``signoff/pending``.
        range, and no port says which.
      - minor
      - ``code_range`` leaves with every code.
-     - Not yet covered: the randomised sequencer bench ``seq_tb`` is not
-       built yet.
+     - ``seq_tb`` toggles ``range_low`` at random ticks and checks
+       ``code_range`` of every conversion against the range in which it was
+       sampled.
    * - 4
      - The settling budget used a 1.0 V amplify step, which does not occur in
        operation, and missed the 250 mV transfer at β ≈ 0.22.
@@ -60,8 +61,9 @@ and its item stands in ``signoff/pending``.
        residues 66 dB gives ε ≈ 0.46 % and DNL 0.58 LSB.
      - minor
      - Gain ≥ 72 dB at VMID ± 0.55 V.
-     - ``ota_loop`` prints ``gain_hi_db`` and ``gain_lo_db``. The model's
-       residue sweep is not built yet.
+     - ``ota_loop`` prints ``gain_hi_db`` and ``gain_lo_db``. The linearity
+       bench takes ε from held residues over ±0.4 V and every digit, and
+       the rows ``dnl_1v`` and ``dnl_250m`` hold the model's DNL.
    * - 6
      - The noise table had no flicker term, although Vos is not cancelled
        and flicker noise reaches the input like Vos.
@@ -75,10 +77,10 @@ and its item stands in ``signoff/pending``.
      - minor
      - Comparator offset ≤ 20 mV at 3σ, so each decision level stays within
        ±36 mV.
-     - ``residue`` finds both decision levels with the ladder in 20
+     - The residue deck finds both decision levels with the ladder in 20
        mismatch samples at tt, ss and ff, and the row ``decision_levels``
-       holds each within ±36 mV. The model's linearity rows with block
-       thresholds are not built yet.
+       holds each within ±36 mV. The model takes both levels of each
+       sample, and its DNL rows hold the result.
    * - 8
      - At the end of φ2 the switches on x opened on the same late edge as
        the bottom-plate switches, so a bottom-plate switch could open first
@@ -92,10 +94,10 @@ and its item stands in ``signoff/pending``.
        its copy, so the order holds at the switches.
      - ``phase_gen_timing`` measures the order at every corner, and the
        rows ``phase_early_to_middle`` and ``phase_middle_to_late`` hold each
-       step at 1 ns or more (1.28 ns and 1.44 ns at ff). ``residue`` takes ε
-       from one held value to the next with the enables in this order, and
-       the row ``doubling_error`` holds it within ±0.47 % in 20 mismatch
-       samples at each corner.
+       step at 1 ns or more (1.28 ns and 1.44 ns at ff). The residue deck
+       takes ε from one held value to the next with the enables in this
+       order, and the row ``doubling_error`` holds it within ±0.23 % in 20
+       mismatch samples at each corner.
 
 Review of the first cut
 -----------------------
@@ -180,3 +182,71 @@ that failed, its severity, the fix and the run that covers it.
      - ``tests/test_settling_measure.py``,
        ``tests/test_phase_gen_timing_measure.py``,
        ``tests/test_ota_loop_worst.py``.
+
+Review of the corner, layout and model work
+-------------------------------------------
+
+Before the corner, layout and model work, the plan, the locked limits and
+the first cut were reviewed once more by reading and arithmetic. The
+numbers follow that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - A quieter mirror cannot bring ``noise_250m`` under 120 µV. At ff and
+       85 °C the first cut's terms gave 155 µV, and even a noiseless mirror,
+       sink, nulling resistor and tail leave about 124 µV.
+     - serious
+     - The per-device split showed wideband OTA noise reaching the sampling
+       capacitors above the loop's crossover. A 60 kΩ resistor between each
+       top plate and its VMID switch limits that bandwidth (design notes,
+       noise of the 250 mV range). The larger Miller capacitor was not
+       taken, because it lowers only the in-loop part.
+     - ``noise`` at every corner and both temperature ends, extracted, and
+       ``transfer_settling``.
+   * - 9
+     - A command bench that pastes a deck after ``$SIGNOFF_HEADER`` keeps
+       the deck's own ``.param vdd=1.8`` and ``.lib … tt``, so its ss and ff
+       runs silently simulate 1.80 V or the typical process.
+     - serious
+     - ``model/deck.py`` assembles every block deck as signoff assembles a
+       plain deck: header, netlist, the body without models, cells and title,
+       then the corner's parameters last. Every deck that it runs prints the
+       supply it ran at (``ran_vdd``, ``ran_vddd``), and the command fails
+       when that differs from ``$SIGNOFF_VDD`` or ``$SIGNOFF_VDDD``.
+     - ``tests/test_deck_assembly.py`` runs a deck written for 1.8 V at
+       1.62 V and at 1.98 V, and fails a deck with a fixed supply.
+   * - 10
+     - The CPU time of the DC-level commands, 61 linearity runs and three
+       mismatch rows of 60 runs each came to 40 to 70 minutes on 8 cores.
+     - serious
+     - The converter decks run at ``xtrtol=7`` with KLU. The mismatch rows
+       take their figures from the linearity bench, whose runs they share,
+       and the residue deck left the sign-off. Every bench's time-out is at
+       least twice its measured time.
+     - CI on a clean clone, with each long bench's run time in its closing
+       note.
+   * - 11
+     - A planted fault aimed at a DC-level row reruns six half-hour runs.
+     - serious
+     - Faults aim at short benches: ``phase_margin`` (``ota_loop``),
+       ``doubling_error_typical`` (one linearity run at tt, no samples),
+       ``sequencer_bench`` (``seq_tb``), and LVS for the layout fault.
+     - The faults check in CI.
+   * - 12
+     - A fault that patches only the schematic of a drawn block changes
+       nothing that is simulated.
+     - serious
+     - Each circuit fault in a drawn block writes one slip into its
+       schematic and its layout script and is rebuilt with ``make layout``:
+       the nulling resistor at a tenth of its length in the OTA, and one of
+       C2's half units entered as a dummy in the network.
+     - The faults check in CI.
+

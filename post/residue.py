@@ -68,6 +68,16 @@ def fit(points, vref):
     return gain, reference, offset, residual
 
 
+def acquisition(values, before, after, gain):
+    """Gain error and offset at y of one range's acquisition, from two inputs."""
+    inputs = [take(values, name) for name, _ in (before, after)]
+    held = [take(values, name) for _, name in (before, after)]
+    if abs(inputs[1] - inputs[0]) < 1e-3:
+        raise LogError("the two acquired inputs are too close for a gain")
+    slope = (held[1] - held[0]) / (inputs[1] - inputs[0])
+    return slope / gain - 1, held[0] - slope * inputs[0]
+
+
 def figures(values):
     vref = take(values, "vref")
     if vref <= 0:
@@ -75,12 +85,18 @@ def figures(values):
     gain, reference, offset, residual = fit(pairs(values), vref)
     levels = {side: take(values, f"decision_{side}_mv") for side in DECISION_SIDES}
     worst = max(DECISION_SIDES, key=lambda side: abs(levels[side]))
+    delta_1v, voff1_1v = acquisition(values, ("vin_1", "held_1_0"), ("vin_2", "held_2_0"), 1)
+    delta_250m, voff1_250m = acquisition(values, ("vin_low_1", "held_low_1"), ("vin_low_2", "held_low_2"), 4)
     return {
         "epsilon_pct": (gain / 2 - 1) * 100,
-        "ref_gain_error_pct": (reference - 1) * 100,
-        "cycle_offset_mv": offset * 1e3,
+        "beta_pct": (reference - 1) * 100,
+        "voff2_mv": offset * 1e3,
         "fit_residual_mv": residual * 1e3,
         "decision_error_mv": abs(levels[worst]),
+        "delta_1v_pct": delta_1v * 100,
+        "voff1_1v_mv": voff1_1v * 1e3,
+        "delta_250m_pct": delta_250m * 100,
+        "voff1_250m_mv": voff1_250m * 1e3,
     }
 
 

@@ -13,14 +13,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "post"))
 import residue  # noqa: E402
 
-BENCH = ROOT / "benches/residue.sp"
+SEARCH_DECK = ROOT / "benches/decision_levels.sp"
 KNOWN = (ROOT / "tests/cases/residue_known.log").read_text()
 LEVELS = ROOT / "tests/cases/residue_levels.sp"
 CHAINS = ((1, -0.15, (-1, 0, 1)), (2, 0.15, (1, 0, -1)))
 
 
 def synthetic(epsilon, reference_error, offset, chains=CHAINS):
-    lines = ["vref = 0.5", "decision_hi_mv = 1", "decision_lo_mv = -1"]
+    lines = ["vref = 0.5", "decision_hi_mv = 1", "decision_lo_mv = -1", "vin_1 = -0.15", "vin_2 = 0.15",
+             "vin_low_1 = 0.1", "vin_low_2 = -0.1", "held_low_1 = 0.4", "held_low_2 = -0.4"]
     for chain, start, digits in chains:
         held = [start]
         for digit in digits:
@@ -44,9 +45,27 @@ def test_known_log():
     print("residue fit: case log with epsilon 0.3 %, reference -0.2 %, offset 4 mV")
     result = run(KNOWN)
     assert result["epsilon_pct"] == pytest.approx(0.3, abs=1e-4)
-    assert result["ref_gain_error_pct"] == pytest.approx(-0.2, abs=1e-4)
-    assert result["cycle_offset_mv"] == pytest.approx(4, abs=1e-4)
+    assert result["beta_pct"] == pytest.approx(-0.2, abs=1e-4)
+    assert result["voff2_mv"] == pytest.approx(4, abs=1e-4)
     assert result["fit_residual_mv"] < 1e-3
+
+
+def test_known_acquisitions():
+    print("acquisition: case log with delta 0.2 % and 1.5 mV (1.0 V), -0.3 % and -2 mV (250 mV)")
+    result = run(KNOWN)
+    assert result["delta_1v_pct"] == pytest.approx(0.2, abs=1e-4)
+    assert result["voff1_1v_mv"] == pytest.approx(1.5, abs=1e-4)
+    assert result["delta_250m_pct"] == pytest.approx(-0.3, abs=1e-4)
+    assert result["voff1_250m_mv"] == pytest.approx(-2, abs=1e-4)
+
+
+def test_acquisitions_in_either_order():
+    swapped = KNOWN
+    for name, value in (("vin_low_1", -0.1), ("vin_low_2", 0.1), ("held_low_1", -0.4008), ("held_low_2", 0.3968)):
+        swapped = with_value(swapped, name, f"{value:.9e}")
+    result = run(swapped)
+    assert result["delta_250m_pct"] == pytest.approx(-0.3, abs=1e-4)
+    assert result["voff1_250m_mv"] == pytest.approx(-2, abs=1e-4)
 
 
 @pytest.mark.parametrize("epsilon, reference_error, offset", [
@@ -57,8 +76,8 @@ def test_known_log():
 def test_signs_and_sizes_are_recovered(epsilon, reference_error, offset):
     result = run(synthetic(epsilon, reference_error, offset))
     assert result["epsilon_pct"] == pytest.approx(epsilon * 100, abs=1e-4)
-    assert result["ref_gain_error_pct"] == pytest.approx(reference_error * 100, abs=1e-4)
-    assert result["cycle_offset_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    assert result["beta_pct"] == pytest.approx(reference_error * 100, abs=1e-4)
+    assert result["voff2_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
 
 
 def test_nonlinear_pair_shows_in_residual():
@@ -84,6 +103,9 @@ def test_worst_decision_level_in_either_order(high, low, worst):
     lambda text: with_value(text, "decision_hi_mv", ""),
     lambda text: re.sub(r"(?m)^(held|digit)_2_.*\n", "", text),
     lambda text: with_value(with_value(text, "digit_1_1", "0.0"), "digit_2_3", "0.0"),
+    lambda text: re.sub(r"(?m)^vin_low_2.*\n", "", text),
+    lambda text: with_value(text, "held_low_1", "nan"),
+    lambda text: with_value(text, "vin_2", "-1.511976048e-01"),
     lambda text: "",
 ])
 def test_missing_or_garbled_log_fails(tmp_path, broken):
@@ -101,7 +123,7 @@ def test_absent_log_fails(tmp_path):
 
 def search():
     """The bench's own search, from its comment to the printed levels."""
-    text = BENCH.read_text()
+    text = SEARCH_DECK.read_text()
     start = text.index("* Search both decision levels")
     return text[start:text.index(".endc", start)]
 

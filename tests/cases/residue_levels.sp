@@ -1,5 +1,5 @@
-comparators with known decision levels, searched as the residue bench searches
-* y follows VMID with an offset, as the OTA in reset does, and each output
+comparators with known decision levels, searched as the decision-level deck searches
+* y follows VMID with an offset, as the OTA follower does, and each output
 * is high while y is past its level, and a little below ground otherwise.
 
 .param vdd=1.8

@@ -1,0 +1,142 @@
+"""Sequencer bench and reset test."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "sequencer.sv"
+BENCH = ROOT / "benches" / "seq_tb.sh"
+RESET_TEST = ROOT / "benches" / "seq_reset.sh"
+FAULT = ROOT / "tests" / "faults" / "seq_digit_borrow_dropped.patch"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, cwd, timeout, environment=None):
+    print("running:", " ".join(str(part) for part in command), flush=True)
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{command[0]} did not finish within {timeout} s")
+    return result
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run_script(script, folder, rtl=RTL):
+    run_folder = folder / "run"
+    environment = dict(os.environ, SIGNOFF_DIR=str(run_folder), SEQ_RTL=str(rtl))
+    result = run([tool("sh"), script], ROOT, 120, environment)
+    print(result.stdout[-600:], result.stderr[-600:])
+    return result
+
+
+def slipped_copy(folder, original, slip):
+    source = RTL.read_text()
+    assert source.count(original) == 1
+    broken = folder / "sequencer_slip.sv"
+    broken.write_text(source.replace(original, slip))
+    return broken
+
+
+# Self-checking bench
+
+def test_bench_passes(tmp_path):
+    result = run_script(BENCH, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["failures"] == 0
+    assert values["codes_checked"] >= 2048
+    ranges = re.search(r"(\d+) codes in the 1.0 V range, (\d+) in the 250 mV range", result.stdout)
+    assert ranges and int(ranges.group(1)) > 0 and int(ranges.group(2)) > 0
+
+
+def test_bench_catches_fault_patch(tmp_path):
+    copy = tmp_path / "project"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl" / "sequencer.sv")
+    with FAULT.open() as patch_file:
+        patched = subprocess.run([tool("patch"), "-p1"], cwd=copy, stdin=patch_file,
+                                 capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert "Deliberate test bug" in FAULT.read_text().splitlines()[0]
+
+    result = run_script(BENCH, tmp_path, copy / "rtl" / "sequencer.sv")
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["failures"] > 0
+    assert values["codes_checked"] >= 2048
+
+
+@pytest.mark.parametrize("original, slip", [
+    # code_col taken from the next column
+    ("code_col   <= column;", "code_col   <= column + 2'd1;"),
+    # code_range taken from the range latched for the next acquisition
+    ("code_range <= range_used;", "code_range <= rlow;"),
+    # both comparators high read as +1
+    ("assign digit_pos = cmp_hi && !cmp_lo;", "assign digit_pos = cmp_hi;"),
+])
+def test_bench_catches_slip(tmp_path, original, slip):
+    result = run_script(BENCH, tmp_path, slipped_copy(tmp_path, original, slip))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["failures"] > 0
+    assert "FAIL" in result.stdout
+
+
+# Reset test
+
+def test_reset_test_passes(tmp_path):
+    result = run_script(RESET_TEST, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["unknown_outputs"] == 0
+    assert values["cycles_checked"] >= 40
+
+
+@pytest.mark.parametrize("register", [
+    "            code_col   <= 2'd0;\n",
+    "            dp      <= 1'b0;\n",
+])
+def test_reset_test_catches_missing_reset_value(tmp_path, register):
+    result = run_script(RESET_TEST, tmp_path, slipped_copy(tmp_path, register, ""))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["unknown_outputs"] > 0
+
+
+# Broken inputs
+
+@pytest.mark.parametrize("script", [BENCH, RESET_TEST])
+def test_missing_rtl_fails(tmp_path, script):
+    result = run_script(script, tmp_path, tmp_path / "none.sv")
+    assert result.returncode != 0
+    assert "no RTL" in result.stderr
+
+
+@pytest.mark.parametrize("script", [BENCH, RESET_TEST])
+def test_garbled_rtl_fails(tmp_path, script):
+    truncated = tmp_path / "sequencer_cut.sv"
+    truncated.write_text(RTL.read_text()[:2000])
+    result = run_script(script, tmp_path, truncated)
+    assert result.returncode != 0
+    assert "failures" not in figures(result.stdout)
+    assert "unknown_outputs" not in figures(result.stdout)
