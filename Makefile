@@ -45,9 +45,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
 
-# layout pictures for the documents
+# pictures for the documents: the layouts, and the datasheet's curves from
+# the run folders of the last sign-off (RUN)
+RUN ?= $(BUILD)/signoff/pudcyc
+
 plots: layout
 	for cell in $(LAYOUTS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	$(PYTHON) scripts/plots.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # project tests
 test: all

@@ -67,16 +67,17 @@ ccol0 code_col0 0 10f
 ccol1 code_col1 0 10f
 crange code_range 0 10f
 
-* two conversions after reset
+* one whole conversion after reset; every conversion repeats the same
+* switching, so one period gives the average
 .save i(vdda) i(vddd) i(vmid_s) i(vrefp_s) i(vrefn_s) i(vclk) v(ibias) v(clk_s)
-.tran 10n 21.2u
-.meas tran i_analog avg i(vdda) from=1.2u to=21.2u
-.meas tran i_digital avg i(vddd) from=1.2u to=21.2u
-.meas tran i_vmid avg i(vmid_s) from=1.2u to=21.2u
-.meas tran i_vrefp avg i(vrefp_s) from=1.2u to=21.2u
-.meas tran i_vrefn avg i(vrefn_s) from=1.2u to=21.2u
-.meas tran v_bias avg v(ibias) from=1.2u to=21.2u
-.meas tran p_clock avg par('-v(clk_s) * i(vclk)') from=1.2u to=21.2u
+.tran 10n 11.2u
+.meas tran i_analog avg i(vdda) from=1.2u to=11.2u
+.meas tran i_digital avg i(vddd) from=1.2u to=11.2u
+.meas tran i_vmid avg i(vmid_s) from=1.2u to=11.2u
+.meas tran i_vrefp avg i(vrefp_s) from=1.2u to=11.2u
+.meas tran i_vrefn avg i(vrefn_s) from=1.2u to=11.2u
+.meas tran v_bias avg v(ibias) from=1.2u to=11.2u
+.meas tran p_clock avg par('-v(clk_s) * i(vclk)') from=1.2u to=11.2u
 .meas tran analog_uw param='-1e6 * vdd * i_analog'
 .meas tran digital_uw param='-1e6 * vddd * i_digital'
 .meas tran references_uw param='-1e6 * (0.8 * i_vmid + 1.3 * i_vrefp + 0.3 * i_vrefn) + 1e6 * v_bias * 5u'

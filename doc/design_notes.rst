@@ -198,17 +198,22 @@ OTA offset of the drawn pair
 ----------------------------
 
 The row ``ota_offset`` holds the OTA's input offset within ±3.7 mV at
-3σ about the mean over 20 samples. On the schematic σ was 1.14 mV and the
-bounds were −3.73 to +3.32 mV at the worst corner (ss). With the drawn OTA
-σ rose to 1.29 mV and the mean to −0.52 mV, so the bounds reach −4.46 mV
-at ss, −4.31 mV at tt and −4.19 mV at ff. A σ from 20 samples is itself
-uncertain by about 16 %, so part of the rise may be the draw. The other
-suspect is that the drawn pair and mirror are split into fingers, each
-with its own draw. Neither was checked, and even the schematic's σ leaves
-no margin against the budget. The row stands in ``signoff/pending`` after
-this first attempt. A larger pair and mirror, drawn in fewer and wider
-fingers, is the next step, checked against the reset-loop phase margin
-and the noise.
+3σ about the mean over 20 samples. With the first drawn OTA (pair 35/2.6,
+mirror 90/1.2) σ was 1.29 mV and the bounds reached −4.46 mV at ss. A
+200-seed run of a follower on the schematic gave σ = 1.15 mV, so the 20
+fixed samples had drawn high, and the budget had no margin either way.
+Splitting a device into fingers does not change its σ, because the kit
+draws each finger's threshold with a spread that scales as 1/√(W·L) and
+the fingers average back to the whole device's σ.
+
+The pair is now 42/2.6 and the mirror 150/1.2, with the output device
+widened to 112/0.5 so that it stays at twice the mirror's current
+density. The 200-seed σ falls to 0.86 mV, and the 20 samples give
+−1.97 to +2.11 mV at 3σ about the mean. A wider pair was tried
+(70/2.6): its σ was lower still, but the gate capacitance on x took the
+reset loop's phase margin below 60° at three of six corners. At 42 µm
+the OTA's own follower margin at ff and 85 °C is 62.6°, so the pair
+should grow no further at this length.
 
 Bound on the doubling error
 ---------------------------
@@ -231,3 +236,21 @@ for, so the shorter device shorted ``out`` to ``vdda`` and LVS, not the
 model, caught the slip. The fault now enters one of C2's half units as an
 inner dummy, in the schematic and in the network's array map alike, which
 LVS matches and which gives ε = −24.9 % at tt.
+
+Doubling error at ff with mismatch
+----------------------------------
+
+With the model's parameters taken from the phase generator and the drawn
+core, ε is −0.12 % to −0.16 % without mismatch at tt and ff and −0.10 %
+at ss, and the network's capacitor draw spreads it by about ±0.1 %. The
+worst of 60 samples reaches −0.255 % (first OTA, ff sample 3) and
+−0.240 % (OTA with the larger pair, ff sample 20), which gives 0.63 LSB of
+DNL against 0.6. The larger OTA raised the gain at ss by 1.2 dB and moved
+ε without mismatch at ff from −0.153 % to −0.120 %, so the OTA's finite
+gain at 85 °C sets most of ε. The residue deck with behavioural enables
+had read ε 0.1 % less negative, but its offsets missed the transistors'
+codes by two codes, and the deck with the real phase generator matches
+them within one. The rows ``dnl_1v``, ``dnl_250m`` and
+``doubling_error`` stand in ``signoff/pending`` after these two attempts.
+More gain at 85 °C (a cascoded first stage) or a C2 a few tenths of a
+percent larger than C1 are the next steps.

@@ -6,9 +6,9 @@ file delete ota.gds
 # Device sizes as in cells/ota.spice, W and L in um. A matched pair needs
 # nf (fingers of each device) in multiples of 4 for ABBA units of two
 # fingers, and every other row an even nf so that its outer strips are sources.
-set pair_w 35;   set pair_l 2.6; set pair_nf 4   ;# X1, X2 each, 8.75 um fingers
-set load_w 90;   set load_l 1.2; set load_nf 8   ;# X3, X4 each, row as wide as the pair
-set drive_w 67;  set drive_l 0.5; set drive_nf 10 ;# X6, 6.7 um fingers
+set pair_w 42;   set pair_l 2.6; set pair_nf 4   ;# X1, X2 each, 10.5 um fingers
+set load_w 150;  set load_l 1.2; set load_nf 8   ;# X3, X4 each, row as wide as the pair
+set drive_w 112; set drive_l 0.5; set drive_nf 14 ;# X6, 8 um fingers
 set diode_w 8;   set diode_l 2;  set diode_nf 2  ;# Xb
 set tail_w 33.6; set tail_l 2;   set tail_nf 8   ;# X5, fingers near the diode's width
 set sink_w 60;   set sink_l 2;   set sink_nf 12  ;# X7, row no wider than the pair

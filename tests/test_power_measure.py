@@ -24,7 +24,7 @@ EXPECTED = {
 def measurement():
     """The bench's own lines, from the saved vectors to the total."""
     text = BENCH.read_text()
-    start = text.index("* two conversions after reset")
+    start = text.index("* one whole conversion after reset")
     return text[start:text.index("\n.end", start)]
 
 

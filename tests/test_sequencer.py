@@ -3,12 +3,13 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from command_case import figures, run, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
@@ -19,33 +20,6 @@ NETLISTER = ROOT / "scripts" / "seq_netlist.py"
 SYNTH_SCRIPT = ROOT / "rtl" / "synth.tcl"
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def run(command, cwd, timeout):
-    print("running:", " ".join(str(part) for part in command), flush=True)
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{command[0]} did not finish within {timeout} s")
-    return result
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def build_smoke_bench(folder, rtl=RTL):
