@@ -50,8 +50,11 @@ xc3 col3 cin c3 vdda vssa scn_tg
 
 * C1, feedback. Every unit is a half unit of 249.6 fF (11.02 um square), so
 * that C1 and C2 can share one centroid; two halves make one 500 fF unit.
-xcap1a t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
-xcap1b t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.02 l=11.02
+* C1's halves alone are 11.01 um square, 0.18 % less area, which brings the
+* doubling gain back towards 2 from the OTA's finite gain at 85 C and lifts
+* the reference by as much.
+xcap1a t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.01 l=11.01
+xcap1b t1 b1 sky130_fd_pr__cap_mim_m3_1 w=11.01 l=11.01
 * sampling bandwidth limit: 60 kohm with 0.5 pF (30 ns) keeps the OTA's
 * wideband noise off the sample
 xr1m t1 t1m vssa sky130_fd_pr__res_high_po w=0.69 l=126

@@ -2,6 +2,7 @@
 
 # Sizes
 set unit_size   11.02  ;# half unit, 249.6 fF; two make one 500 fF unit of the schematic
+set c1_size     11.01  ;# C1's half units, 0.18 % less area, as in the schematic
 set pitch_x     17.5   ;# unit pitch; the wide channel keeps a top-plate wire off the next unit
 set pitch_y     13.0
 set columns     8      ;# six core columns and a dummy column each side
@@ -304,8 +305,9 @@ rect metal3 [expr {$xm-0.2}] [expr {$ya3-0.2}] [expr {$xm+0.2}] [expr {$yb1+0.2}
 rails $tee_width
 save sc_network_tee
 
-# Capacitor unit
+# Capacitor units
 device_cell sc_network_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size] {}
+device_cell sc_network_unit_c1 sky130_fd_pr__cap_mim_m3_1 [list w $c1_size l $c1_size] {}
 
 # Resistors: two strips in one guard ring, joined at one end in the top cell
 foreach length [lsort -unique [lmap entry $resistors {lindex $entry 3}]] {
@@ -315,10 +317,16 @@ foreach length [lsort -unique [lmap entry $resistors {lindex $entry 3}]] {
 # Top cell
 load sc_network
 
-# Place the array
+# Place the array, C1's units from their own cell
 for {set i 0} {$i < $rows} {incr i} {
     for {set j 0} {$j < $columns} {incr j} {
-        place sc_network_unit [expr {$j*$pitch_x}] [expr {$i*$pitch_y}]
+        set name d
+        if {$j > 0 && $j < $columns-1} {
+            if {$i == 2} {set name [lindex $core_top [expr {$j-1}]]}
+            if {$i == 1} {set name [lindex $core_bottom [expr {$j-1}]]}
+        }
+        set cell [expr {$name == "c1" ? "sc_network_unit_c1" : "sc_network_unit"}]
+        place $cell [expr {$j*$pitch_x}] [expr {$i*$pitch_y}]
     }
 }
 
