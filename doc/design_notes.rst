@@ -259,4 +259,6 @@ full amount, which the model showed to lower the DNL further. A trial
 with C2's units drawn larger instead broke a metal3 spacing rule beside
 the array's channel, so C1 was made smaller, which leaves every spacing
 as it was. The network's own row ``c2_c1_ratio`` now holds the ratio
-within ±0.1 % of the drawn +0.18 %.
+within ±0.1 % of the drawn +0.18 %. In the sign-off of commit 0f0aefc,
+ε runs from −0.102 % to +0.042 % over the 60 samples and the model's
+worst DNL is 0.25 LSB in either range.

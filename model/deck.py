@@ -40,7 +40,7 @@ def corner_parameters(environ):
     return parameters
 
 
-def body(path, folder):
+def body(path):
     """The deck's lines without title, models, cells and .end, its own includes inlined."""
     lines = []
     for line in path.read_text().splitlines():
@@ -53,7 +53,7 @@ def body(path, folder):
                 continue
             if not included.is_file():
                 raise DeckError(f"{path.name} includes {included}, which is missing")
-            lines += body(included, folder)
+            lines += body(included)
             continue
         lines.append(line)
     return lines[1:] if path.suffix == ".sp" else lines
@@ -82,7 +82,7 @@ def assemble(deck, folder, environ=os.environ, parameters=None):
     given.update(parameters or {})
     lines = [f"* {deck.stem}, assembled for corner {setting(environ, 'CORNER')}", header.rstrip(),
              f".include {netlist}"]
-    lines += body(deck, folder)
+    lines += body(deck)
     lines += [f".param {name}={value}" for name, value in given.items()]
     lines.append(".end")
     return link_images("\n".join(lines) + "\n", folder)

@@ -19,8 +19,13 @@ SOURCES = {
     "seq_flow": "OpenROAD flow",
 }
 TRANSISTORS = "transistors"
-# figures of a transistor bench that compare it with the model
-COMPARED = {"model_code_diff_lsb": "transistors and model"}
+# figures named for what made them, whichever bench prints them
+FIGURE_SOURCES = {
+    "model_code_diff_lsb": "transistors and model",
+    "ota_offset_mv": "block decks",
+    "decision_error_mv": "block decks",
+    "epsilon_pct": "block decks",
+}
 
 
 def rows(config):
@@ -48,8 +53,9 @@ def build(run, config, label):
     by_about = {row["about"]: row for row in rows(config).values()}
     out = [f"Every figure below comes from {label}. \"transistors\" means the transistor-level benches "
            "with the OTA and the switched-capacitor network extracted from their layouts and the other "
-           "blocks as schematics, and \"model\" means the converter model with the block parameters of "
-           "that corner and mismatch sample.",
+           "blocks as schematics, \"block decks\" the transistor-level decks from which the model takes "
+           "its parameters, and \"model\" the converter model with the block parameters of that corner "
+           "and mismatch sample.",
            "",
            "| Figure | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |",
            "|---|---|---|---|---|---|---|---|---|"]
@@ -58,7 +64,7 @@ def build(run, config, label):
         if row is None:
             raise SystemExit(f"datasheet_table: no row of {config} is about '{about}'")
         bench, figure = row["figure"].split(".")
-        source = COMPARED.get(figure) or SOURCES.get(bench, TRANSISTORS)
+        source = FIGURE_SOURCES.get(figure) or SOURCES.get(bench, TRANSISTORS)
         status = status.replace(" on the schematic", "")
         out.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {least} | {greatest} | {source} | {status} |")
     return "\n".join(out)
