@@ -55,7 +55,7 @@ You can choose between two input ranges at run time. The 1.0 V range serves brig
 | Source impedance of each column | | | 5 | kΩ |
 | Source impedance of vmid, vrefp, vrefn | | | 100 | Ω |
 
-Every figure below was simulated with these source impedances, with 2 ns clock edges through 50 Ω and with the bias current from 10 MΩ in parallel with 1 pF.
+The converter benches drive every input through these source impedances, the clock with 2 ns edges through 50 Ω, and the bias current from 10 MΩ in parallel with 1 pF.
 
 ## Conversion
 
