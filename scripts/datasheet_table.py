@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figure table of the datasheet from the report of a sign-off run."""
+"""Figure table of the datasheet from the table of a sign-off run."""
 
 import argparse
 import re
