@@ -12,10 +12,10 @@ VIN      ?= 0.8
 RANGE    ?= 1v
 
 BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char \
-            linearity dynamic seq_tb seq_reset seq_flow
-DECKS    := dc_levels_1v_deck dc_levels_250m_deck residue decision_levels
+            linearity dynamic trim seq_tb seq_reset seq_flow
+DECKS    := dc_levels_1v_deck dc_levels_250m_deck residue decision_levels power_sequencer
 
-.PHONY: all rtl netlist layout plots convert crossed test signoff pending clean $(addprefix bench-,$(BENCHES)) \
+.PHONY: all rtl netlist layout plots convert check-vin crossed test signoff pending clean $(addprefix bench-,$(BENCHES)) \
         $(addprefix deck-,$(DECKS))
 
 all: rtl netlist layout
@@ -23,14 +23,14 @@ all: rtl netlist layout
 # sequencer for d_cosim
 rtl: $(BUILD)/sequencer_cosim.vvp
 
-$(BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+$(BUILD)/sequencer_cosim.vvp: rtl/sequencer.sv rtl/black_level.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
 # synthesised sequencer as kit cells, for the power bench
 netlist: $(BUILD)/sequencer_hd.spice
 
-$(BUILD)/sequencer_hd.json: rtl/sequencer.sv rtl/synth.tcl
+$(BUILD)/sequencer_hd.json: rtl/sequencer.sv rtl/black_level.sv rtl/synth.tcl
 	@mkdir -p $(BUILD)
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 
@@ -58,9 +58,14 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # one conversion of VIN in RANGE (1v or 250m) at CORNER
-convert: all
+convert: check-vin all
 	$(if $(filter 1v 250m,$(RANGE)),,$(error RANGE must be 1v or 250m))
 	signoff sim benches/convert.toml convert --corner $(CORNER) --at vin=$(VIN) --at low_range=$(if $(filter 250m,$(RANGE)),1,0)
+
+# VIN must be a plain number of volts, checked before anything is built or run
+check-vin:
+	@$(PYTHON) -c 'import math, sys; v = float(sys.argv[1]); sys.exit(not (math.isfinite(v) and 0 <= v <= 1.98))' \
+	    '$(VIN)' 2>/dev/null || { echo "make convert: VIN must be a voltage in volts from 0 to 1.98, such as VIN=0.9, not '$(VIN)'" >&2; exit 1; }
 
 # each block's shortest bench at the crossed corners of benches/crossed.toml
 CROSSED := ss_hot,ff_cold,ff_low_supply,ss_low_rc,ff_high_rc,sf,fs

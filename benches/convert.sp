@@ -2,6 +2,7 @@ pudcyc whole converter, one conversion of one level
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../adc_core.spice
 .include converter_harness.spice
+.include converter_modes_idle.spice
 
 * vin on every column, low_range = 1 for the 250 mV range
 .param vdd=1.8 vddd=1.8 vin=0.8 low_range=0

@@ -2,6 +2,7 @@ pudcyc whole converter, six DC levels in the 250 mV range
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../adc_core.spice
 .include converter_harness.spice
+.include converter_modes_idle.spice
 
 .param vdd=1.8 vddd=1.8 low_range=1
 

@@ -7,6 +7,10 @@ pudcyc comparator decision levels with the ladder
 .param vdd=1.8
 .csparam vdd={vdd}
 
+* Plain Newton iteration never found an operating point of the follower
+* with its latches, so every op goes straight to gmin stepping.
+.options noopiter
+
 * supplies and references
 vdda vdda 0 {vdd}
 vmid_s vmid_s 0 0.8
@@ -42,7 +46,8 @@ print ran_vdd
 * Search both decision levels, 64 mV either side of ideal, in eight halvings.
 * VMID is moved, so the follower carries y with it, and the level is
 * read from y itself. Each run starts a plot of its own, so the bounds are
-* kept in variables.
+* kept in variables. The comparators decide within 30 ns of the strobe at
+* 10 ns, so each run ends at 45 ns and reads its decision at 42 ns.
 let half = vdd/2
 set half = "$&half"
 set searched = done
@@ -63,11 +68,11 @@ foreach side hi lo
     let setting = ($setting_below + $setting_above)/2
     set setting = "$&setting"
     alter vmid_s dc = $setting
-    tran 1n 60n
+    tran 1n 45n
     * a failed measure keeps the -1 set here, below any node of the run
     let decision = -1
     let level = -1
-    meas tran decision find v(cmp_{$side}) at=55n > /dev/null
+    meas tran decision find v(cmp_{$side}) at=42n > /dev/null
     meas tran level find v(y) at=10n > /dev/null
     if decision lt -0.5 or level lt -0.5
       set searched = failed

@@ -1,12 +1,8 @@
 #!/bin/sh
 # Icarus bench of the sequencer
-# usage: icarus_bench.sh NAME PLUSARG PLANNED RESULT COUNT
+# usage: icarus_bench.sh NAME PLUSARG PLANNED RESULT COUNT [PLUSARG PLANNED COUNT]...
 
 name=$1
-plusarg=$2
-planned=$3
-result=$4
-count=$5
 rtl=${SEQ_RTL:-rtl/sequencer.sv}
 bench=benches/$name.sv
 
@@ -24,7 +20,24 @@ figure() {
     echo "$value"
 }
 
-[ "$#" -eq 5 ] || fail "usage: icarus_bench.sh NAME PLUSARG PLANNED RESULT COUNT"
+[ "$#" -ge 5 ] && [ $(( ($# - 5) % 3 )) -eq 0 ] ||
+    fail "usage: icarus_bench.sh NAME PLUSARG PLANNED RESULT COUNT [PLUSARG PLANNED COUNT]..."
+result=$4
+
+# Gather the planned counts, each with its plusarg and its figure
+plusargs=" +$2=$3"
+plans="$5:$3"
+shift 5
+while [ "$#" -gt 0 ]; do
+    plusargs="$plusargs +$1=$2"
+    plans="$plans $3:$2"
+    shift 3
+done
+for plan in $plans; do
+    case ${plan##*:} in
+        ''|*[!0-9]*) fail "planned count '${plan##*:}' is not a whole number" ;;
+    esac
+done
 
 # Pick the run folder
 if [ -n "${SIGNOFF_DIR:-}" ]; then
@@ -37,20 +50,27 @@ fi
 log=$work/$name.log
 
 # Compile the RTL with the bench
+# Submodules are looked up by name beside the sequencer first, then in rtl/.
 [ -f "$rtl" ] || fail "no RTL at $rtl"
 [ -f "$bench" ] || fail "no bench at $bench"
 echo "$name: compiling $rtl"
-iverilog -g2012 -o "$work/$name.vvp" "$rtl" "$bench" || fail "compilation failed"
+iverilog -g2012 -Y .sv -y "$(dirname "$rtl")" -y rtl -o "$work/$name.vvp" "$rtl" "$bench" ||
+    fail "compilation failed"
 
 # Simulate
-echo "$name: simulating with +$plusarg=$planned in $work"
-vvp -n "$work/$name.vvp" "+$plusarg=$planned" > "$log" 2>&1
+echo "$name: simulating with$plusargs in $work"
+# shellcheck disable=SC2086
+vvp -n "$work/$name.vvp" $plusargs > "$log" 2>&1
 status=$?
 cat "$log"
 [ "$status" -eq 0 ] || fail "vvp exited with status $status"
 
 # Check the figures
 outcome=$(figure "$result") || exit 1
-checked=$(figure "$count") || exit 1
-[ "$checked" -ge "$planned" ] || fail "$count = $checked, fewer than the $planned planned"
+for plan in $plans; do
+    count=${plan%%:*}
+    planned=${plan##*:}
+    checked=$(figure "$count") || exit 1
+    [ "$checked" -ge "$planned" ] || fail "$count = $checked, fewer than the $planned planned"
+done
 echo "$name: done, $result = $outcome"

@@ -5,8 +5,11 @@ pudcyc residue cycle, acquisition and OTA offset
 .param vdd=1.8
 .csparam vdd={vdd}
 
-* KLU took a tenth off the run time and moved no held residue.
-.options klu
+* KLU took a tenth off the run time and moved no held residue. Device
+* bypass and a 20 ns largest step took a quarter to a third off the run
+* and moved epsilon by 0.015 % and the offsets by 0.11 mV at most over tt,
+* ss and ff.
+.options klu bypass=1
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -20,10 +23,13 @@ ibias_s 0 ibias 5u
 rbias ibias 0 10meg
 cbias ibias 0 1p
 
-* column 0: VMID - 0.15 V and VMID + 0.15 V for the two chains in the
+* column 0: VMID - 0.125 V and VMID + 0.125 V for the two chains in the
 * 1.0 V range, then VMID + 0.1 V and VMID - 0.1 V for two acquisitions in
-* the 250 mV range. Each step falls in a phase 2, when no column samples.
-vcol0 col0_s 0 pwl(0 0.65 3u 0.65 3.1u 0.95 7.6u 0.95 7.7u 0.9 11.6u 0.9 11.7u 0.7)
+* the 250 mV range. Each step falls in a residue cycle, while column 0 is
+* not selected. With the digits below, the held residues run -0.125,
+* +0.25, +0.5 and +0.5 V and the mirror image, so the fit sees the OTA at
+* both ends of its swing.
+vcol0 col0_s 0 pwl(0 0.675 3u 0.675 3.1u 0.925 7.6u 0.925 7.7u 0.9 11.6u 0.9 11.7u 0.7)
 rcol0 col0_s col0 5k
 rcol1 col1 vmid 5k
 rcol2 col2 vmid 5k
@@ -74,7 +80,7 @@ rstrobe strobe_s strobe 1k
 set num_threads=1
 save xcore.y vmid vmid_s col0_s vdda dp dn cmp_hi cmp_lo
 
-tran 5n 13.5u
+tran 20n 13.5u
 
 * supply the run was made at
 meas tran ran_vdd find v(vdda) at=100n
@@ -95,7 +101,8 @@ meas tran vin_low_2 find column at=12.4u
 meas tran held_low_1 find residue at=11.495u
 meas tran held_low_2 find residue at=13.495u
 
-* held residues at the end of each hold, and the digit of each amplify
+* held residues at the end of each hold, and the digit and output of each
+* amplify, read just before the hold edge that ends it
 let digit = (v(dp) - v(dn))/vdd
 echo "vref = 0.5"
 foreach chain 1 2
@@ -106,6 +113,8 @@ foreach chain 1 2
   foreach cycle 1 2 3
     let t_amplify = ($chain - 1)*5u + $cycle*1u + 750n
     meas tran digit_{$chain}_{$cycle} find digit at=$&t_amplify
+    let t_amplified = ($chain - 1)*5u + $cycle*1u + 995n
+    meas tran amplified_{$chain}_{$cycle} find residue at=$&t_amplified
   end
 end
 .endc

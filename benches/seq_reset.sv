@@ -5,12 +5,16 @@
 module seq_reset;
 
     localparam int RELEASES = 8;
-    localparam int DEFAULT_CYCLES = 48;
+    localparam int DEFAULT_CYCLES = 120;
     localparam int REPORTED = 10;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       range_low = 1'b0;
+    logic       cal = 1'b0;
+    logic [2:0] cal_shift = 3'd0;
+    logic [1:0] average = 2'd0;
+    logic [5:0] pedestal = 6'd0;
     logic       cmp_hi = 1'b0;
     logic       cmp_lo = 1'b0;
     logic       ph2, acq1, acq2, rlow, dp, dn, strobe;
@@ -19,6 +23,8 @@ module seq_reset;
     logic       code_valid;
     logic [1:0] code_col;
     logic       code_range;
+    logic [12:0] level;
+    logic       level_valid;
 
     sequencer dut (.*);
 
@@ -37,6 +43,7 @@ module seq_reset;
     // Changes stay clear of both clock edges.
     always @(posedge clk) begin
         #(20 + draw(80)) {cmp_hi, cmp_lo, range_low} = draw(8);
+        {cal, cal_shift, average, pedestal} = draw(4096);
         @(negedge clk);
         #(20 + draw(80)) {cmp_hi, cmp_lo, range_low} = draw(8);
     end
@@ -46,21 +53,21 @@ module seq_reset;
     int reports = 0;
 
     task automatic check_outputs(output bit clean);
-        logic [24:0] outputs;
+        logic [38:0] outputs;
         int unknown;
         outputs = {ph2, acq1, acq2, rlow, dp, dn, csel, strobe, code, code_valid, code_col,
-                   code_range};
+                   code_range, level, level_valid};
         unknown = 0;
-        for (int index = 0; index < 25; index++)
+        for (int index = 0; index < 39; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                 unknown++;
         unknown_outputs += unknown;
         clean = unknown == 0;
         if (unknown > 0 && reports < REPORTED) begin
             reports++;
-            $display("seq_reset: FAIL at %t: ph2 %b acq1 %b acq2 %b rlow %b dp %b dn %b csel %b strobe %b code %b code_valid %b code_col %b code_range %b",
+            $display("seq_reset: FAIL at %t: ph2 %b acq1 %b acq2 %b rlow %b dp %b dn %b csel %b strobe %b code %b code_valid %b code_col %b code_range %b level %b level_valid %b",
                      $time, ph2, acq1, acq2, rlow, dp, dn, csel, strobe, code, code_valid,
-                     code_col, code_range);
+                     code_col, code_range, level, level_valid);
         end
     endtask
 

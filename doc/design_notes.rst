@@ -262,3 +262,56 @@ as it was. The network's own row ``c2_c1_ratio`` now holds the ratio
 within ±0.1 % of the drawn +0.18 %. In the sign-off of commit 0f0aefc,
 ε runs from −0.102 % to +0.042 % over the 60 samples and the model's
 worst DNL is 0.25 LSB in either range.
+
+Hold step and the last digit
+----------------------------
+
+The model first took D(10) from the value that C3 would hold after cycle 9.
+The circuit strobes D(10) late in φ2 of cycle 9, on the amplify output, so
+the model read one code apart at some code centres. The residue deck now
+reads y 5 ns before each hold edge as well as at the end of each hold, and
+the model decides D(10) on the last held value less the mean step between
+the two (``voff_hold_mv``). At tt the step is 3.87 mV while the OTA offset
+is 0.03 mV, so most of it is the charge of the hold switches, and at ff it
+runs from 2.9 to 6.0 mV with the residue.
+
+Spread of the trimmed offset
+----------------------------
+
+The first estimate of the black level's spread after a calibration at
+k = 7 was 0.048 LSB (0.026 LSB of calibration noise, 0.036 LSB from rounding
+B to 1/8 LSB). The model gave 0.055 LSB over 2000 seeds. The target of
+each update, 8·m shifted by seven bits, has its seven low bits at zero, so
+a rounded update at k = 7 stops anywhere within ±64 units (±1/16 LSB) of
+the target, and B sits near the edges of its rounding to 1/8 LSB more
+often than a uniform spread would. Three times 0.055 LSB leaves about
+0.035 LSB of the ±0.2 LSB row for the mean of a corner.
+
+Transistor run of the larger sequencer
+--------------------------------------
+
+With the trim and averaging the synthesised sequencer grew from 157 cells
+(43 flip-flops) to more than 800 (139 flip-flops). A deck that loaded the
+kit's models with ``.lib`` had printed nothing after 10 minutes and held
+4 GB, while the same deck through signoff's header started its transient
+after about 75 s and held 6 GB. Its run time grows with the number of
+devices, not with their activity: the first 10 µs after reset took 577 s
+on one otherwise idle core, so the second conversion, the first one that
+forms a level, needs about 20 minutes, and more under the sign-off's load.
+Within the converter's deck the sequencer's edges would also set the time
+step of the analog blocks. The power bench therefore takes the converter
+from the transistors, with the sequencer as RTL, and the sequencer's share
+from its gate activity over the second conversion (Icarus with the kit's
+cell models) weighed with the kit's typical Liberty in OpenSTA, which runs
+in seconds. The report counts no power on nets that ports drive, so the
+clock net's load of 0.26 pF is added as C·V²·f (3.4 µW).
+
+The sequencer's transistor deck, ``make deck-power_sequencer``, stays as a
+cross-check. Its tolerances were measured on the first 3 µs after reset of
+the old netlist against reltol = 1e-4 alone (4.20 µW, 138 s): reltol = 1e-3
+gave 4.29 µW in 98 s, reltol = 3e-3 gave 5.33 µW, trtol = 3 gave 5.09 µW,
+and reltol = 1e-3 with abstol = 1e-10 and chgtol = 1e-13 gave 3.74 µW in
+46 s, 11 % low. reltol = 1e-4 with abstol = 1e-10 and chgtol = 1e-13 gave
+4.33 µW in 68 s, which the deck keeps. Device bypass and ``noopiter`` took
+4.2 µs of the new netlist from 274 s to 217 s and moved its power from
+13.109 µW to 13.129 µW.

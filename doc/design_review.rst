@@ -250,3 +250,181 @@ numbers follow that review.
        C2's half units entered as a dummy in the network.
      - The faults check in CI.
 
+
+Review of the black-level trim, averaging and floorplan
+-------------------------------------------------------
+
+The black-level trim, the averaging mode and the stick floorplan were
+reviewed by reading, arithmetic and a small model of the black-level update
+before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A black level held in 1/8 LSB and moved by a shifted difference has a
+       dead band of 2^k − 1 units. At k = 7 a rise of 10 codes gives
+       8m − B = 80, which shifts to 0, so B never moves, and under 0.42 codes
+       of noise truncation ratchets B by −1.3 LSB.
+     - serious
+     - B carries seven fraction bits below 1/8 LSB (20 bits), the update
+       rounds half up, and level subtracts B rounded to 1/8 LSB.
+     - ``seq_tb`` against its own reference, with steps of the black level
+       at k = 0 and k = 7. The rows ``trim_residual_250m`` and
+       ``trim_residual_1v`` on the model over 20 samples at each corner.
+   * - 14
+     - Modes sampled once a conversion split a group. With M = 4 and
+       ``range_low`` rising in the second conversion, one mean holds codes
+       of both ranges (154 LSB wrong), and a change of ``average`` from 8 to
+       2 with the group counter at 5 never ends the group.
+     - serious
+     - ``range_low``, ``cal``, ``cal_shift``, ``average`` and ``pedestal``
+       are sampled together, only in the last conversion of a group, and
+       govern the whole next group.
+     - ``seq_tb`` changes every mode input and ``range_low`` at random ticks,
+       inside groups too.
+   * - 15
+     - The first calibration after reset loads B from the invalid first
+       conversion (column 0, 1.0 V range). With ``cal``, ``range_low`` and
+       M = 4 from reset, B loads 77 LSB wrong and decays over about 120
+       frames.
+     - serious
+     - The first conversion after reset forms no group, calibration or
+       level. Each range has a loaded flag, set by its first calibration,
+       and until then level carries no subtraction.
+     - ``seq_tb`` with ``cal`` high from reset, and ``seq_reset`` on
+       ``level`` and ``level_valid``.
+   * - 16
+     - A 40 µm stick does not hold the planned capacitor array. One active
+       column of 14 units lengthens x and puts 185 to 207 fF on it against
+       the network's 190 fF row.
+     - serious
+     - Two columns of half units with dummy rows at both ends, top-plate
+       switches at the OTA end, at most 20 fF of wire on x.
+     - Not built yet. The network keeps its present layout until the stick
+       is assembled, and ``sc_network_caps`` will hold the redrawn array.
+   * - 17
+     - The power bench would outgrow its time-out. It took 14 minutes, about
+       10 of them in the sequencer's transistors, and eight black levels of
+       20 bits would multiply those.
+     - serious
+     - Two black levels instead of eight, and the sequencer's transistors
+       in a deck of their own that runs beside the converter's, so that the
+       bench lasts as long as the longer of the two.
+     - ``power`` (``benches/power.py``), with its run time in the closing
+       note and a time-out of at least twice that.
+   * - 18
+     - 40 µW is not plausible for eight black levels of 20 bits, because
+       every flip-flop is clocked every tick.
+     - moderate
+     - Two black levels, loaded only by a calibration group.
+     - ``power_sequencer`` at tt, from the synthesised cells at transistor
+       level.
+   * - 19
+     - A 700 µm stick cannot hold the blocks. The network and the OTA alone
+       take 567 µm at 40 µm width.
+     - moderate
+     - A length target of 900 µm, with two black levels.
+     - Not built yet. The assembled stick's height row will hold it.
+   * - 20
+     - The pedestal cannot undo the converter's own clip. A column whose
+       offset is −10 codes reads 0 for black and for every signal up to
+       10 codes, so B = 0 and the stripe stays.
+     - moderate
+     - The black level must sit at least 24 codes above code 0 in both
+       ranges (datasheet, operating conditions).
+     - ``tests/test_trim_model.py`` converts a black level at code 24 with
+       the worst offset and noise and finds no conversion at code 0.
+   * - 21
+     - 8m − B + 8·pedestal spans −8184 to 8688, so a 14-bit sum wraps a white
+       pixel (m = 1023, B = 0, pedestal = 63) to black.
+     - minor
+     - A 15-bit signed sum before the clip.
+     - ``seq_tb`` drives both clip ends, and a slipped copy with a 14-bit
+       sum fails it.
+
+Review of the converter as built
+--------------------------------
+
+The converter as first signed off was reviewed by reading it and by small
+independent models of its arithmetic and its run times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - ε was fitted over held residues of ±0.4 V only, while the
+       ``doubling_error`` row and the datasheet say ±0.5 V, where the OTA's
+       gain is lowest.
+     - moderate
+     - The residue deck's chains start at VMID ∓ 0.125 V, so with the digits
+       −1, 0, +1 the held residues reach ±0.5 V. At tt ε moved from −0.060 %
+       to −0.031 %, at ss from −0.005 % to +0.012 % and at ff from −0.011 %
+       to −0.041 % (extracted OTA and network, no mismatch), well inside the
+       row's ±0.23 %.
+     - ``doubling_error``, ``doubling_error_typical`` and the DNL rows.
+   * - 23
+     - The model decided D(10) on a held residue, but the circuit strobes it
+       late in φ2 of cycle 9, on the amplify output. An independent
+       charge-balance model at A = 4000 with 4 mV of offset read one code
+       apart at 13 of 1024 code centres.
+     - minor
+     - The residue deck measures the step of y at each hold edge, which the
+       model takes as ``voff_hold_mv`` and removes from its last held value
+       before the last decision.
+     - A known-answer test in ``tests/test_model.py`` against a hand-written
+       charge-balance converter, which the old form fails.
+   * - 24
+     - DNL read from 64 points a code is coarse. A true DNL of 0.196 LSB read
+       0.204, and a code 0.0076 LSB wide was counted missing.
+     - minor
+     - Every transition is found by bisection on the model to 1e-7 LSB, and
+       a code is missing only when its width is zero.
+     - ``tests/test_model.py``, where the narrow code now counts as present.
+   * - 25
+     - The model took the 1.0 V range's transfer noise at the 250 mV figure.
+     - minor
+     - The noise deck has 1.0 V sampling and transfer configurations, which
+       set ``noise_acquisition_1v_uv``.
+     - ``noise`` and ``tests/test_block_figures.py``.
+   * - 26
+     - Noise below about 100 kHz is the same in every cycle of a conversion,
+       but each phase was added as independent power, 102.2 µV at ff, 85 °C
+       where a coherent sum of the part below 100 kHz gives about 107 µV.
+     - minor
+     - Each phase is integrated above 100 kHz, and the OTA's noise from
+       10 Hz to 100 kHz is added as an offset with the factor (G + 4)/G that
+       an offset carries to the input. The model draws it once a conversion,
+       and its part below 25 kHz once a group.
+     - ``noise`` at every corner and both temperature ends, and the
+       averaged-noise row.
+   * - 27
+     - CI's run time. The power bench, listed first, started 50 minutes into
+       the run, because signoff starts benches in the order of the rows that
+       name them, locked rows first. The 61 linearity runs took 198 CPU
+       minutes.
+     - moderate
+     - The residue deck runs with device bypass and a 20 ns largest step,
+       and the decision search with shorter runs, which moved ε by at most
+       0.015 % and the offsets by at most 0.11 mV. The power bench runs the
+       converter and the sequencer's transistors as two decks at once.
+     - CI on a clean clone, with the wall time and each long bench's run
+       time in its closing note.
+   * - 28
+     - ``make convert VIN=abc`` ran into a fatal ngspice error.
+     - minor
+     - ``make convert`` checks that VIN is a number of volts from 0 to 1.98
+       before anything is built or simulated.
+     - ``tests/test_convert_input.py``.

@@ -7,7 +7,7 @@ export PLATFORM = sky130hd
 export DESIGN_NAME = sequencer
 export DESIGN_NICKNAME = sequencer
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv $(PROJECT_ROOT)/rtl/black_level.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

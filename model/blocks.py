@@ -22,17 +22,12 @@ NOISE_DECK = ROOT / "benches/noise.sp"
 CYCLE_REFERRAL = math.sqrt(48)
 GAIN_250M = 4
 
-# The noise deck covers the 250 mV range only. In the 1.0 V range C1 alone
-# samples, a quarter of the capacitance, so its kT/C doubles in rms; the
-# transfer is taken at its 250 mV figure at y, which has the lower feedback
-# factor and so the larger share of OTA noise.
-SAMPLING_1V_SCALE = 2
+# the noise deck's figures, every one in uV rms
+NOISE_VALUES = ("sampling", "transfer", "hold", "amplify", "sampling_1v", "transfer_1v", "common", "common_group")
 
 
-def residue_figures(environ=os.environ):
-    """Doubling, reference, offsets, acquisition and decision levels of one sample."""
-    values = deck.run(RESIDUE_DECK, "residue", environ)
-    values.update(deck.run(DECISION_DECK, "decision_levels", environ))
+def residue_values(values):
+    """Residue figures with the OTA offset and both decision levels."""
     try:
         figures = residue.figures(values)
         for name in ("ota_offset_mv", "decision_hi_mv", "decision_lo_mv"):
@@ -42,20 +37,39 @@ def residue_figures(environ=os.environ):
     return figures
 
 
-def noise_figures(environ=os.environ):
-    """Noise of each phase, as volts rms at y, in the model's terms."""
-    values = deck.run(NOISE_DECK, "noise", environ)
+def noise_values(values):
+    """The model's noise figures, in uV rms, from the noise deck's printed values."""
     try:
-        sampling, transfer, hold, amplify = (residue.take(values, f"{phase}_uv")
-                                             for phase in ("sampling", "transfer", "hold", "amplify"))
+        found = {name: residue.take(values, f"{name}_uv") for name in NOISE_VALUES}
     except LogError as error:
         raise deck.DeckError(f"noise: {error}")
-    transfer_at_y = GAIN_250M * transfer
+    for name, value in found.items():
+        if value < 0:
+            raise deck.DeckError(f"noise: {name}_uv = {value} is negative")
+    if found["common_group"] > found["common"]:
+        raise deck.DeckError(f"noise: common_group_uv = {found['common_group']} exceeds common_uv = "
+                             f"{found['common']}, which holds it")
+
+    # white parts above the split at y; the 250 mV transfer was printed divided by its gain
     return {
-        "noise_acquisition_250m_uv": GAIN_250M * math.hypot(sampling, transfer),
-        "noise_acquisition_1v_uv": math.hypot(SAMPLING_1V_SCALE * sampling, transfer_at_y),
-        "noise_cycle_uv": CYCLE_REFERRAL * math.hypot(hold, amplify),
+        "noise_acquisition_250m_uv": GAIN_250M * math.hypot(found["sampling"], found["transfer"]),
+        "noise_acquisition_1v_uv": math.hypot(found["sampling_1v"], found["transfer_1v"]),
+        "noise_cycle_uv": CYCLE_REFERRAL * math.hypot(found["hold"], found["amplify"]),
+        "noise_common_uv": found["common"],
+        "noise_common_group_uv": found["common_group"],
     }
+
+
+def residue_figures(environ=os.environ):
+    """Doubling, reference, offsets, acquisition and decision levels of one sample."""
+    values = deck.run(RESIDUE_DECK, "residue", environ)
+    values.update(deck.run(DECISION_DECK, "decision_levels", environ))
+    return residue_values(values)
+
+
+def noise_figures(environ=os.environ):
+    """Noise of each phase and the OTA's common noise, in the model's terms."""
+    return noise_values(deck.run(NOISE_DECK, "noise", environ))
 
 
 def parameters(environ=os.environ, noise=False):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "post"))
 from dc_levels import read_values  # noqa: E402
 
 CELLS = ROOT / "cells"
+BUILD = ROOT / "build"
 
 # SIGNOFF_* names that are not corner parameters
 NOT_PARAMETERS = {"SEED", "CAP", "HBT", "VDD", "DIR", "CORNER", "HEADER", "PROCESS", "TEMP", "RES", "NETLIST"}
@@ -48,8 +49,22 @@ def body(path):
         if word in (".lib", ".end"):
             continue
         if word == ".include":
-            included = (path.parent / line.split()[1].strip("'\"")).resolve()
+            name = line.split()[1].strip("'\"")
+
+            # Keep the kit's libraries and generated netlists as includes, because they are large.
+            if name.startswith("$"):
+                expanded = Path(os.path.expandvars(name))
+                if str(expanded).startswith("$") or not expanded.is_file():
+                    raise DeckError(f"{path.name} includes {name}, which is missing")
+                lines.append(f".include {expanded}")
+                continue
+            included = (path.parent / name).resolve()
             if included.parent == CELLS:
+                continue
+            if included.parent == BUILD:
+                if not included.is_file():
+                    raise DeckError(f"{path.name} includes {included}, which is missing; run make all")
+                lines.append(f".include {included}")
                 continue
             if not included.is_file():
                 raise DeckError(f"{path.name} includes {included}, which is missing")

@@ -14,11 +14,16 @@ from model.measure import sndr  # noqa: E402
 SEED = 20261220
 
 
+def figures(block):
+    """SNDR of the 1.0 V range with every noise figure of the block decks."""
+    params = Parameters.from_figures(blocks.model_figures(block), noise=True)
+    return sndr(params, "1v", np.random.default_rng(SEED))
+
+
 def main():
     try:
         block = blocks.parameters(os.environ, noise=True)
-        params = Parameters.from_figures(blocks.model_figures(block))
-        result = sndr(params, "1v", np.random.default_rng(SEED))
+        result = figures(block)
     except (deck.DeckError, ValueError) as error:
         print(f"dynamic: {error}", file=sys.stderr)
         return 1

@@ -1,17 +1,21 @@
 """Linearity, range margin and SNDR of the converter model."""
 
+import math
+
 import numpy as np
 
-from .converter import BITS, GAIN, LSB, convert, ideal_input
+from .converter import BITS, GAIN, LSB, convert, ideal_input, resolve
 
 CODES = 2 ** BITS
 TOP = CODES - 1
+# each code edge is bisected to this fraction of an LSB
+RESOLUTION_LSB = 1e-7
 
 
 def ramp(params, range_name, points_per_code):
     """Inputs that carry y from below -swing to above +swing, on a grid of whole LSB."""
-    if points_per_code < 16:
-        raise ValueError(f"points_per_code = {points_per_code} is below 16")
+    if points_per_code < 1:
+        raise ValueError(f"points_per_code = {points_per_code} is below 1")
     delta, voff1, _ = params.acquisition(range_name)
     slope = GAIN[range_name] * (1 + delta)
     if slope <= 0:
@@ -26,30 +30,62 @@ def ramp(params, range_name, points_per_code):
     return first * lsb + (np.arange(count) + 0.5) * step, step
 
 
-def histogram(params, range_name, points_per_code):
+def states(vin, params, range_name):
+    """One number for each input that names its whole digit sequence."""
+    return (resolve(vin, params, range_name) + 1) @ (3 ** np.arange(BITS))
+
+
+def pieces(params, range_name, points_per_code=4):
+    """Inputs where the noiseless code changes, and the code of each piece between them.
+
+    While the digits before it hold, each digit can only rise along the ramp, so a ramp step whose ends
+    carry the same digits has no edge inside. The steps whose ends differ are halved together, keeping
+    every half whose ends differ, until each edge is known to RESOLUTION_LSB. That also finds a code
+    that is read again above a higher one, which a ramp can step over.
+    """
     vin, step = ramp(params, range_name, points_per_code)
-    codes = convert(vin, params, range_name)
-    counts = np.bincount(codes, minlength=CODES)
+    found = states(vin, params, range_name)
+
+    # bracket every change of the digits on the ramp
+    changed = np.flatnonzero(found[1:] != found[:-1])
+    low, high = vin[changed], vin[changed + 1]
+    low_state, high_state = found[changed], found[changed + 1]
+
+    # halve all brackets at once
+    rounds = math.ceil(math.log2(step / LSB[range_name] / RESOLUTION_LSB))
+    for _ in range(rounds):
+        middle = 0.5 * (low + high)
+        middle_state = states(middle, params, range_name)
+        keep = np.stack([low_state != middle_state, middle_state != high_state], axis=1).ravel()
+        low = np.stack([low, middle], axis=1).ravel()[keep]
+        high = np.stack([middle, high], axis=1).ravel()[keep]
+        low_state = np.stack([low_state, middle_state], axis=1).ravel()[keep]
+        high_state = np.stack([middle_state, high_state], axis=1).ravel()[keep]
+
+    # name each piece by the code above its lower edge
+    bounds = np.concatenate([vin[:1], 0.5 * (low + high), vin[-1:]])
+    codes = convert(np.concatenate([vin[:1], high]), params, range_name)
+    return bounds, codes
+
+
+def linearity(params, range_name, points_per_code=4):
+    """DNL and INL in LSB from the width of every code over an input span past both ends of the range."""
+    bounds, codes = pieces(params, range_name, points_per_code)
+    lsb = LSB[range_name]
+    widths = np.bincount(codes, weights=np.diff(bounds), minlength=CODES) / lsb
     for end in (0, TOP):
-        if counts[end] == 0:
+        if widths[end] == 0:
             raise ValueError(f"the ramp never reads code {end} in range {range_name}")
-    return vin, codes, counts, step
-
-
-def linearity(params, range_name, points_per_code=64):
-    """DNL and INL in LSB from a code-density ramp past both ends of the range."""
-    vin, _, counts, step = histogram(params, range_name, points_per_code)
 
     # Codes 0 and 1023 are open-ended, so they get no DNL and their inner edges
     # (the transitions into codes 1 and 1023) anchor the INL endpoint line.
-    inner = counts[1:TOP].astype(float)
-    average = inner.mean()
+    inner = widths[1:TOP]
     dnl = np.full(CODES, np.nan)
-    dnl[1:TOP] = inner / average - 1
+    dnl[1:TOP] = inner / inner.mean() - 1
 
-    # locate each transition and compare it with the endpoint line
+    # stack the widths into transitions and compare them with the endpoint line
     transitions = np.full(CODES, np.nan)
-    transitions[1:] = vin[0] - step / 2 + step * np.cumsum(counts)[:-1]
+    transitions[1:] = bounds[0] + lsb * np.cumsum(widths)[:-1]
     width = (transitions[TOP] - transitions[1]) / (TOP - 1)
     line = transitions[1] + (np.arange(CODES) - 1) * width
     inl = (transitions - line) / width
@@ -61,36 +97,27 @@ def linearity(params, range_name, points_per_code=64):
         "dnl": dnl,
         "inl": inl,
         "transitions": transitions,
+        "widths_lsb": widths,
     }
 
 
-def edge(params, range_name, low, high, code, rounds=40):
-    """Bisect between an input that does not read code and one that does."""
-    for _ in range(rounds):
-        middle = 0.5 * (low + high)
-        if convert(middle, params, range_name) == code:
-            high = middle
-        else:
-            low = middle
-    return high
-
-
-def range_margin(params, range_name, points_per_code=64):
+def range_margin(params, range_name, points_per_code=4):
     """Codes from the inputs of codes 974 and 50 to the nearest saturated reading."""
-    vin, codes, _, _ = histogram(params, range_name, points_per_code)
+    bounds, codes = pieces(params, range_name, points_per_code)
     lsb = LSB[range_name]
+    tops = np.flatnonzero(codes == TOP)
+    bottoms = np.flatnonzero(codes == 0)
+    for end, found in ((0, bottoms), (TOP, tops)):
+        if len(found) == 0:
+            raise ValueError(f"the ramp never reads code {end} in range {range_name}")
 
-    # find the lowest input that reads 1023
-    first_top = np.flatnonzero(codes == TOP)[0]
-    if first_top == 0:
+    # take the lowest input that reads 1023 and the highest that reads 0
+    if tops[0] == 0:
         raise ValueError(f"the ramp starts inside code {TOP}")
-    top = edge(params, range_name, vin[first_top - 1], vin[first_top], TOP)
-
-    # find the highest input that reads 0
-    last_bottom = np.flatnonzero(codes == 0)[-1]
-    if last_bottom == len(vin) - 1:
+    if bottoms[-1] == len(codes) - 1:
         raise ValueError("the ramp ends inside code 0")
-    bottom = edge(params, range_name, vin[last_bottom + 1], vin[last_bottom], 0)
+    top = bounds[tops[0]]
+    bottom = bounds[bottoms[-1] + 1]
 
     upper = (top - ideal_input(974, range_name)) / lsb
     lower = (ideal_input(50, range_name) - bottom) / lsb

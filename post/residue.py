@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Doubling error and decision-level figures from the log of the residue deck."""
+"""Doubling error, offsets and decision-level figures from the residue decks."""
 
 import argparse
 import re
@@ -30,6 +30,20 @@ def pairs(values):
             after = take(values, f"held_{chain}_{cycle}")
             found.append((before, digit, after))
     return found
+
+
+def hold_step(values):
+    """Mean step from each amplify output to the residue held after it."""
+    steps = []
+    for name in sorted(values):
+        match = re.match(r"held_(\d+)_(\d+)$", name)
+        if not match or match[2] == "0":
+            continue
+        amplified = f"amplified_{match[1]}_{match[2]}"
+        steps.append(take(values, name) - take(values, amplified))
+    if not steps:
+        raise LogError("no amplify output has a held residue after it")
+    return sum(steps) / len(steps)
 
 
 def solve(matrix, vector):
@@ -91,6 +105,7 @@ def figures(values):
         "epsilon_pct": (gain / 2 - 1) * 100,
         "beta_pct": (reference - 1) * 100,
         "voff2_mv": offset * 1e3,
+        "voff_hold_mv": hold_step(values) * 1e3,
         "fit_residual_mv": residual * 1e3,
         "decision_error_mv": abs(levels[worst]),
         "delta_1v_pct": delta_1v * 100,

@@ -23,7 +23,7 @@ foreach pattern {*lpflow* *probe* *macro_sparecell* *_0} {
 
 # Read the cells and the design
 read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
-read_slang [file join $root rtl sequencer.sv]
+read_slang [file join $root rtl sequencer.sv] [file join $root rtl black_level.sv]
 
 # Synthesise
 synth -top sequencer -flatten

@@ -11,12 +11,12 @@ echo "setup: Python packages"
 python3 -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 # The simulators and the kit come with the machine image: ngspice 45 with its
-# Icarus bridge for d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic
+# Icarus bridge for d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenSTA, Magic
 # and netgen for the drawn blocks, KLayout for their DRC, OpenROAD and its
 # flow scripts for the sequencer's layout, signoff.
 echo "setup: tools of the machine image"
 missing=0
-for tool in ngspice iverilog vvp yosys magic netgen klayout openroad signoff; do
+for tool in ngspice iverilog vvp yosys sta magic netgen klayout openroad signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is missing" >&2
         missing=1

@@ -109,3 +109,27 @@ def test_cosimulation_image_is_linked(tmp_path):
     missing.write_text(harness.read_text().replace("sequencer_cosim.vvp", "missing_image.vvp"))
     with pytest.raises(deck.DeckError, match="missing_image"):
         deck.assemble(missing, tmp_path, environment(tmp_path))
+
+
+def test_kit_and_build_includes_stay_includes(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "cells.lib").write_text("* kit cells\n")
+    built = ROOT / "build/sequencer_hd.spice"
+    if not built.is_file():
+        pytest.fail("build/sequencer_hd.spice is missing; run make all")
+    case = variant(tmp_path, "kit.sp", (".include supply_load.spice",
+                                        ".include supply_load.spice\n.include $PDK_ROOT/cells.lib\n"
+                                        f".include {ROOT}/benches/../build/sequencer_hd.spice"))
+    text = deck.assemble(case, tmp_path, environment(tmp_path))
+    assert f".include {tmp_path / 'cells.lib'}" in text
+    assert f".include {built}" in text
+    assert "* kit cells" not in text
+
+
+@pytest.mark.parametrize("include", ["$PDK_ROOT/none.lib", "$NO_SUCH_ROOT/cells.lib"])
+def test_missing_kit_include_fails(tmp_path, monkeypatch, include):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("NO_SUCH_ROOT", raising=False)
+    case = variant(tmp_path, "kit.sp", (".include supply_load.spice", f".include supply_load.spice\n.include {include}"))
+    with pytest.raises(deck.DeckError, match="missing"):
+        deck.assemble(case, tmp_path, environment(tmp_path))

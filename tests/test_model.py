@@ -1,5 +1,6 @@
 """Converter model and its measurements."""
 
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -11,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "post"))
 import dc_levels  # noqa: E402
-from model.converter import LSB, MID_CODE, Parameters, convert, ideal_input  # noqa: E402
-from model.measure import linearity, range_margin, sndr  # noqa: E402
+from model.converter import LSB, MID_CODE, NOISE_FIGURES, Parameters, convert, ideal_input  # noqa: E402
+from model.measure import linearity, pieces, range_margin, sndr  # noqa: E402
 
 RANGES = ("1v", "250m")
 IDEAL = Parameters()
@@ -27,10 +28,18 @@ FIGURES = {
     "voff1_1v_mv": 3.0,
     "voff1_250m_mv": -12.0,
     "voff2_mv": 1.5,
+    "voff_hold_mv": 2.5,
     "epsilon_pct": -0.19,
     "beta_pct": 0.1,
     "decision_hi_mv": 4.5,
     "decision_lo_mv": -10.1,
+}
+NOISE = {
+    "noise_acquisition_1v_uv": 150,
+    "noise_acquisition_250m_uv": 300,
+    "noise_cycle_uv": 120,
+    "noise_common_uv": 40,
+    "noise_common_group_uv": 25,
 }
 
 
@@ -60,13 +69,12 @@ def test_ideal_reads_every_code_centre(range_name):
 @pytest.mark.parametrize("range_name", RANGES)
 def test_ideal_linearity(range_name):
     result = linearity(IDEAL, range_name)
-    print(f"ideal {range_name}: DNL {result['dnl_lsb']:.4f}, INL {result['inl_lsb']:.4f} LSB")
-    assert result["dnl_lsb"] <= 1 / 64
-    assert result["inl_lsb"] <= 1 / 64
+    print(f"ideal {range_name}: DNL {result['dnl_lsb']:.2e}, INL {result['inl_lsb']:.2e} LSB")
+    assert result["dnl_lsb"] <= 1e-6
+    assert result["inl_lsb"] <= 1e-6
     assert result["missing_codes"] == []
 
-    # Every transition lies half an LSB below its code centre. The ideal transitions fall on
-    # quarter LSB and the ramp points halfway between grid lines, so the match is exact.
+    # every transition lies half an LSB below its code centre
     codes = np.arange(1, 1024)
     expected = (ideal_input(codes, range_name) - LSB[range_name] / 2) / LSB[range_name]
     found = result["transitions"][1:] / LSB[range_name]
@@ -78,7 +86,7 @@ def test_ideal_range_margin(range_name):
     # 1023 starts at 510.75 LSB and 0 ends at -511.25 LSB, so the top side sets the margin
     margin = range_margin(IDEAL, range_name)
     print(f"ideal {range_name}: range margin {margin:.4f} codes")
-    assert margin == pytest.approx(48.5, abs=0.01)
+    assert margin == pytest.approx(48.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("range_name", RANGES)
@@ -119,16 +127,19 @@ def test_inl_is_the_running_sum_of_dnl():
 
 
 def test_doubling_error_beyond_one_code():
-    # At 0.5 % the fold of 2*epsilon*2^7 = 1.28 codes exceeds one code, so a code is read
-    # twice (DNL near +1) with a rising gain and a code is lost with a falling one.
+    # At 0.5 % the fold of 2*epsilon*2^7 = 1.28 codes exceeds one code, so a code is read twice
+    # (DNL near +1) with a rising gain. With a falling gain one code is left 0.0076 LSB wide,
+    # which a ramp of 64 points a code counted as missing.
     rising = linearity(Parameters(epsilon=0.005), "1v")
     falling = linearity(Parameters(epsilon=-0.005), "1v")
+    narrowest = np.nanmin(falling["widths_lsb"][1:-1])
     print(f"epsilon +-0.5 %: DNL {rising['dnl_lsb']:.4f} and {falling['dnl_lsb']:.4f} LSB, "
-          f"missing {falling['missing_codes']}")
+          f"narrowest code {narrowest:.5f} LSB")
     assert rising["missing_codes"] == []
     assert 0.9 < np.nanmax(rising["dnl"]) < 1.0
-    assert len(falling["missing_codes"]) == 1
-    assert np.nanmin(falling["dnl"]) == -1
+    assert falling["missing_codes"] == []
+    assert narrowest == pytest.approx(0.0076, abs=0.0002)
+    assert np.nanmin(falling["dnl"]) == pytest.approx(-0.9924, abs=0.0003)
 
 
 # decision levels
@@ -153,9 +164,12 @@ def test_last_digit_tolerance_exceeded(shift_hi, shift_lo):
     # Past 2*t_hi - t_lo = Vref/4 the code widths alternate by (2*t_hi - t_lo - Vref/4)/Vref LSB.
     params = levels(shift_hi, shift_lo)
     expected = (2 * shift_hi - shift_lo - VREF / 4) / VREF
-    result = linearity(params, "1v", points_per_code=256)
-    print(f"levels {shift_hi * 1e3:+.0f} and {shift_lo * 1e3:+.0f} mV: DNL {result['dnl_lsb']:.4f} LSB")
-    assert result["dnl_lsb"] == pytest.approx(expected, abs=0.008)
+    result = linearity(params, "1v")
+    widths = result["widths_lsb"][1:-1]
+    print(f"levels {shift_hi * 1e3:+.0f} and {shift_lo * 1e3:+.0f} mV: DNL {result['dnl_lsb']:.6f} LSB, "
+          f"widths {widths.min():.7f} to {widths.max():.7f} LSB")
+    assert np.max(np.abs(widths - 1)) == pytest.approx(expected, abs=1e-6)
+    assert result["dnl_lsb"] == pytest.approx(expected, abs=2e-4)
     assert result["missing_codes"] == []
     codes = np.arange(1024)
     assert np.array_equal(convert(ideal_input(codes, "1v"), params, "1v"), codes)
@@ -182,7 +196,7 @@ def test_acquisition_offset_moves_codes(range_name, offset):
     expected = 48.5 - codes if offset > 0 else 49.5 + codes
     margin = range_margin(params, range_name)
     print(f"voff1 {offset * 1e3:+.0f} mV, {range_name}: range margin {margin:.4f} codes")
-    assert margin == pytest.approx(expected, abs=0.01)
+    assert margin == pytest.approx(expected, abs=1e-5)
 
 
 def test_range_margin_turns_negative():
@@ -232,16 +246,163 @@ def test_swing_clips_the_input():
     assert codes.tolist() == [962, 973, 973, 973, 973]
 
 
+# last digit against charge balance
+
+OTA_GAIN = 4000
+OTA_OFFSET = 0.004
+
+# codes of the charge-balance converter at centres where deciding D(10) on the held value reads one higher
+CHARGE_BALANCE_CODES = {("1v", 269): 289, ("1v", 323): 343, ("1v", 427): 447, ("1v", 481): 501,
+                        ("250m", 34): 67, ("250m", 609): 641, ("250m", 677): 709, ("250m", 724): 756}
+
+
+def settle(charge, feedback, other):
+    """y of a loop with x = Vos - y/A whose charge on x is feedback*(x - y) + other*x."""
+    return ((feedback + other) * OTA_OFFSET - charge) / (feedback + (feedback + other) / OTA_GAIN)
+
+
+def charge_balance(vin, gain):
+    """Code and last amplify output of unit capacitors C1, C2, CA = 2 and an OTA of gain A and offset Vos."""
+    # sample on C1 (and C2, CA for the gain of 4) against VMID, transfer onto C1
+    sampled = 1.0 if gain == 1 else 4.0
+    y = settle(-sampled * vin, 1.0, sampled - 1.0)
+    total = 0
+    for cycle in range(1, 10):
+        # C3 goes from VMID to x, holding what it tracked
+        held = settle(-y, 1.0, 0.0)
+        digit = 1 if held > VREF / 4 else -1 if held < -VREF / 4 else 0
+        total += digit * 2 ** (10 - cycle)
+
+        # C1 and C2 sampled held against VMID; C1 flips, C2 goes to D*Vref
+        y = settle(-2.0 * held + digit * VREF, 1.0, 1.0)
+    last = 1 if y > VREF / 4 else -1 if y < -VREF / 4 else 0
+    return (total + last + 1024) >> 1, y
+
+
+def charge_balance_parameters():
+    """Model parameters of the charge-balance converter, taken as the residue deck takes them."""
+    def held(y):
+        return settle(-y, 1.0, 0.0)
+
+    # held to held is a line in the held value and the digit
+    start = held(settle(0.0, 1.0, 1.0))
+    doubling = (held(settle(-2.0 * 0.1, 1.0, 1.0)) - start) / 0.1
+    reference = start - held(settle(VREF, 1.0, 1.0))
+    acquisition = {}
+    for range_name, gain, sampled in (("1v", 1, 1.0), ("250m", 4, 4.0)):
+        low, high = (held(settle(-sampled * vin, 1.0, sampled - 1.0)) for vin in (0.0, 0.01))
+        acquisition[range_name] = ((high - low) / 0.01 / gain - 1, low)
+    return Parameters(epsilon=doubling / 2 - 1, beta=reference / VREF - 1, voff2=start, voff_hold=held(0.0),
+                      delta_1v=acquisition["1v"][0], voff1_1v=acquisition["1v"][1],
+                      delta_250m=acquisition["250m"][0], voff1_250m=acquisition["250m"][1])
+
+
+def test_charge_balance_parameters():
+    # an offset n adds (G + 1)*n to the first held value, 3*n a cycle and n at the hold
+    params = charge_balance_parameters()
+    assert params.voff1_1v == pytest.approx(2 * OTA_OFFSET, rel=1e-3)
+    assert params.voff1_250m == pytest.approx(5 * OTA_OFFSET, rel=2e-3)
+    assert params.voff2 == pytest.approx(3 * OTA_OFFSET, rel=1e-3)
+    assert params.voff_hold == pytest.approx(OTA_OFFSET, rel=1e-3)
+    assert params.epsilon == pytest.approx(-3 / OTA_GAIN, rel=0.01)
+
+
+@pytest.mark.parametrize("range_name, gain", [("1v", 1), ("250m", 4)])
+def test_last_digit_on_the_amplify_output(range_name, gain):
+    params = charge_balance_parameters()
+    codes = np.arange(1024)
+    vin = ideal_input(codes, range_name)
+    expected, last = np.array([charge_balance(float(level), gain) for level in vin]).T
+    model = convert(vin, params, range_name)
+    held_form = convert(vin, dataclasses.replace(params, voff_hold=0.0), range_name)
+
+    # The hold step changes by y/(A + 1), 31 uV at a decision level, which a constant voff_hold
+    # leaves out, so a centre whose amplify output lies that close to a level is excused.
+    close = np.abs(np.abs(last) - VREF / 4) < VREF / 4 / (OTA_GAIN + 1)
+    wrong = np.flatnonzero((model != expected) & ~close)
+    print(f"{range_name}: {np.count_nonzero(held_form != expected)} centres off with D(10) on the held value, "
+          f"{np.count_nonzero(model != expected)} on the amplify output, {np.count_nonzero(close)} excused")
+    assert wrong.tolist() == []
+    assert np.count_nonzero(close) <= 2
+    assert np.count_nonzero(held_form != expected) >= 10
+
+    # known answers of the charge balance
+    for (name, centre), code in CHARGE_BALANCE_CODES.items():
+        if name == range_name:
+            assert expected[centre] == code
+            assert model[centre] == code
+            assert held_form[centre] == code + 1
+
+
+def test_hold_step_moves_only_the_last_digit():
+    # a positive hold step raises D(10)'s decision levels, so codes can only fall, by one
+    vin = np.linspace(ideal_input(100, "1v"), ideal_input(900, "1v"), 80001)
+    for step in (0.02, -0.02):
+        moved = convert(vin, Parameters(voff_hold=step), "1v") - convert(vin, IDEAL, "1v")
+        assert set(moved.tolist()) == ({0, -1} if step > 0 else {0, 1})
+
+
+# bisection
+
+def test_edges_do_not_depend_on_the_ramp():
+    params = Parameters(epsilon=0.0019, voff1_1v=0.003)
+    coarse = linearity(params, "1v", points_per_code=1)
+    fine = linearity(params, "1v", points_per_code=16)
+    assert np.nanmax(np.abs(coarse["transitions"] - fine["transitions"])) / LSB["1v"] <= 1e-6
+    assert coarse["dnl_lsb"] == pytest.approx(fine["dnl_lsb"], abs=1e-6)
+
+
+def test_code_read_again_below_a_higher_one():
+    # With a rising gain, code 383 is read again for 0.008 LSB above the first input that reads 384.
+    # A dense ramp over four codes gives its width independently.
+    params = Parameters(epsilon=0.001)
+    window = ideal_input(383, "1v") + LSB["1v"] * np.array([-2.0, 2.0])
+    points = 2 ** 21
+    vin = window[0] + (np.arange(points) + 0.5) * (window[1] - window[0]) / points
+    counts = np.bincount(convert(vin, params, "1v") - 380, minlength=8) * 4 / points
+    widths = linearity(params, "1v")["widths_lsb"]
+    print(f"codes 382 to 384: {widths[382:385]} LSB by bisection, {counts[2:5]} by a dense ramp")
+    assert np.allclose(widths[382:385], counts[2:5], atol=1e-5)
+
+    bounds, codes = pieces(params, "1v")
+    again = np.flatnonzero(np.diff(codes) < 0)
+    assert codes[again].tolist() == [384]
+    assert (bounds[again + 2] - bounds[again + 1]) / LSB["1v"] == pytest.approx(0.0079, abs=0.0002)
+
+
+# common noise
+
+@pytest.mark.parametrize("range_name, referral", [("1v", 2 + 3), ("250m", 5 + 3)])
+def test_common_noise_acts_as_an_ota_offset(range_name, referral):
+    # n moves the whole curve by (G + 4)*n at y, 2 mV at y being 2.048 codes in either range
+    vin = np.linspace(ideal_input(100, range_name), ideal_input(900, range_name), 80001)
+    for offset in (0.002, -0.002):
+        shift = np.mean(convert(vin, IDEAL, range_name, common=offset) - convert(vin, IDEAL, range_name))
+        assert shift == pytest.approx(referral * offset / LSB_AT_Y, abs=0.03)
+
+
+@pytest.mark.parametrize("range_name, referral", [("1v", 5), ("250m", 8)])
+def test_common_noise_once_a_conversion(range_name, referral):
+    params = Parameters(noise_common=0.002)
+    codes = convert(np.full(40000, float(ideal_input(512, range_name))), params, range_name, np.random.default_rng(5))
+    expected = math.hypot(referral * 0.002 / LSB_AT_Y, math.sqrt(1 / 12))
+    print(f"{range_name}: code spread {np.std(codes):.3f}, expected {expected:.3f}")
+    assert np.std(codes) == pytest.approx(expected, rel=0.03)
+
+
 # noise
 
 @pytest.mark.parametrize("range_name, field, value", [
     ("1v", "noise_acquisition_1v", LSB_AT_Y),
     ("250m", "noise_acquisition_250m", LSB_AT_Y),
     ("1v", "noise_cycle", math.sqrt(3) * LSB_AT_Y),
+    ("1v", "noise_common", LSB_AT_Y / 5),
+    ("250m", "noise_common", LSB_AT_Y / 8),
 ])
 def test_noise_lowers_sndr(range_name, field, value):
     # One LSB rms at the input adds twelve times the quantization noise. Noise of a cycle k
-    # reaches the input divided by 2^k, so sqrt(3) LSB in every cycle also sums to one LSB.
+    # reaches the input divided by 2^k, so sqrt(3) LSB in every cycle also sums to one LSB,
+    # and the common noise reaches it multiplied by G + 4.
     ratio = sndr(Parameters(**{field: value}), range_name, np.random.default_rng(7))["sndr_db"]
     print(f"{field} {value * 1e6:.0f} uV, {range_name}: SNDR {ratio:.3f} dB")
     assert ratio == pytest.approx(IDEAL_SNDR - 10 * math.log10(13), abs=1.0)
@@ -261,6 +422,7 @@ def test_noise_needs_a_generator():
 
 def test_figures_in_their_units():
     params = Parameters.from_figures(dict(FIGURES, noise_cycle_uv=120))
+    assert params.voff_hold == pytest.approx(0.0025)
     assert params.delta_1v == pytest.approx(0.005)
     assert params.delta_250m == pytest.approx(-0.0025)
     assert params.voff1_1v == pytest.approx(0.003)
@@ -273,6 +435,13 @@ def test_figures_in_their_units():
     assert params.noise_cycle == pytest.approx(120e-6)
     assert params.noise_acquisition_1v == 0
     assert params.noise_acquisition_250m == 0
+    assert params.noise_common == 0
+
+    noisy = Parameters.from_figures(dict(FIGURES, **NOISE), noise=True)
+    assert noisy.noise_acquisition_1v == pytest.approx(150e-6)
+    assert noisy.noise_acquisition_250m == pytest.approx(300e-6)
+    assert noisy.noise_common == pytest.approx(40e-6)
+    assert noisy.noise_common_group == pytest.approx(25e-6)
 
 
 @pytest.mark.parametrize("key", sorted(FIGURES))
@@ -291,6 +460,30 @@ def test_garbled_figure(value):
         Parameters.from_figures(dict(FIGURES, noise_cycle_uv=value))
 
 
+@pytest.mark.parametrize("key", sorted(NOISE))
+def test_missing_noise_figure(key):
+    values = dict(FIGURES, **NOISE)
+    del values[key]
+    Parameters.from_figures(values)
+    with pytest.raises(ValueError, match=key):
+        Parameters.from_figures(values, noise=True)
+
+
+@pytest.mark.parametrize("key", sorted(NOISE))
+@pytest.mark.parametrize("value", ["abc", math.nan, None, -1.0])
+def test_garbled_noise_figure(key, value):
+    with pytest.raises(ValueError, match=key):
+        Parameters.from_figures({**FIGURES, **NOISE, key: value}, noise=True)
+
+
+def test_common_group_part_within_the_whole():
+    # the part below 25 kHz cannot exceed the noise from 10 Hz to 100 kHz
+    Parameters.from_figures({**FIGURES, **NOISE, "noise_common_group_uv": 40}, noise=True)
+    with pytest.raises(ValueError, match="noise_common_group_uv"):
+        Parameters.from_figures({**FIGURES, **NOISE, "noise_common_group_uv": 41}, noise=True)
+    assert set(NOISE) == set(NOISE_FIGURES)
+
+
 def test_unknown_figure():
     with pytest.raises(ValueError, match="noise_cycle_mv"):
         Parameters.from_figures(dict(FIGURES, noise_cycle_mv=0.1))
@@ -304,7 +497,9 @@ def test_bad_inputs_fail():
     with pytest.raises(ValueError, match="2v"):
         convert(0.0, IDEAL, "2v")
     with pytest.raises(ValueError):
-        linearity(IDEAL, "1v", points_per_code=8)
+        linearity(IDEAL, "1v", points_per_code=0)
+    with pytest.raises(ValueError, match="common"):
+        convert([0.0, 0.1], IDEAL, "1v", common=[0.0, math.inf])
 
 
 def test_unreachable_end_code_fails():

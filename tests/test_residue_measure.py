@@ -16,18 +16,21 @@ import residue  # noqa: E402
 SEARCH_DECK = ROOT / "benches/decision_levels.sp"
 KNOWN = (ROOT / "tests/cases/residue_known.log").read_text()
 LEVELS = ROOT / "tests/cases/residue_levels.sp"
-CHAINS = ((1, -0.15, (-1, 0, 1)), (2, 0.15, (1, 0, -1)))
+CHAINS = ((1, -0.125, (-1, 0, 1)), (2, 0.125, (1, 0, -1)))
 
 
-def synthetic(epsilon, reference_error, offset, chains=CHAINS):
-    lines = ["vref = 0.5", "decision_hi_mv = 1", "decision_lo_mv = -1", "vin_1 = -0.15", "vin_2 = 0.15",
+def synthetic(epsilon, reference_error, offset, chains=CHAINS, steps=None):
+    """A log of exact chains; steps gives the hold step of each pair in order, 0 when not given."""
+    lines = ["vref = 0.5", "decision_hi_mv = 1", "decision_lo_mv = -1", "vin_1 = -0.125", "vin_2 = 0.125",
              "vin_low_1 = 0.1", "vin_low_2 = -0.1", "held_low_1 = 0.4", "held_low_2 = -0.4"]
+    steps = list(steps or [0.0] * sum(len(digits) for _, _, digits in chains))
     for chain, start, digits in chains:
         held = [start]
         for digit in digits:
             held.append(2 * (1 + epsilon) * held[-1] - digit * (1 + reference_error) * 0.5 + offset)
         lines += [f"held_{chain}_{cycle} = {value:.9e}" for cycle, value in enumerate(held)]
         lines += [f"digit_{chain}_{cycle} = {digit:.6e}" for cycle, digit in enumerate(digits, 1)]
+        lines += [f"amplified_{chain}_{cycle} = {held[cycle] - steps.pop(0):.9e}" for cycle in range(1, len(held))]
     return "\n".join(lines) + "\n"
 
 
@@ -80,6 +83,24 @@ def test_signs_and_sizes_are_recovered(epsilon, reference_error, offset):
     assert result["voff2_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
 
 
+def test_known_hold_step():
+    print("hold step: case log with every held residue 2.5 mV above its amplify output")
+    assert run(KNOWN)["voff_hold_mv"] == pytest.approx(2.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("step", [-1.5e-3, 3e-3])
+def test_hold_step_sign_is_kept(step):
+    result = run(synthetic(0.001, -0.002, 0.003, steps=[step] * 6))
+    assert result["voff_hold_mv"] == pytest.approx(step * 1e3, abs=1e-4)
+    assert result["voff2_mv"] == pytest.approx(3, abs=1e-4)
+
+
+@pytest.mark.parametrize("steps", [(1e-3, 2e-3, 3e-3, -1e-3, 0.0, 1e-3), (-1e-3, 0.0, 1e-3, 1e-3, 2e-3, 3e-3)])
+def test_hold_step_is_the_mean_of_every_pair(steps):
+    result = run(synthetic(0.0, 0.0, 0.0, steps=steps))
+    assert result["voff_hold_mv"] == pytest.approx(1.0, abs=1e-4)
+
+
 def test_nonlinear_pair_shows_in_residual():
     # one held value 2 mV off the line must not vanish into the fit
     text = with_value(KNOWN, "held_1_2", f"{0.4094126 + 0.002:.9e}")
@@ -106,6 +127,9 @@ def test_worst_decision_level_in_either_order(high, low, worst):
     lambda text: re.sub(r"(?m)^vin_low_2.*\n", "", text),
     lambda text: with_value(text, "held_low_1", "nan"),
     lambda text: with_value(text, "vin_2", "-1.511976048e-01"),
+    lambda text: re.sub(r"(?m)^amplified_2_3.*\n", "", text),
+    lambda text: with_value(text, "amplified_1_1", "nan"),
+    lambda text: re.sub(r"(?m)^amplified_.*\n", "", text),
     lambda text: "",
 ])
 def test_missing_or_garbled_log_fails(tmp_path, broken):

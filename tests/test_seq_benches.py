@@ -12,6 +12,7 @@ from command_case import figures, run, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
+TRIM = ROOT / "rtl" / "black_level.sv"
 BENCH = ROOT / "benches" / "seq_tb.sh"
 RESET_TEST = ROOT / "benches" / "seq_reset.sh"
 FAULT = ROOT / "tests" / "faults" / "seq_digit_borrow_dropped.patch"
@@ -41,6 +42,7 @@ def test_bench_passes(tmp_path):
     values = figures(result.stdout)
     assert values["failures"] == 0
     assert values["codes_checked"] >= 2048
+    assert values["levels_checked"] >= 2048
     ranges = re.search(r"(\d+) codes in the 1.0 V range, (\d+) in the 250 mV range", result.stdout)
     assert ranges and int(ranges.group(1)) > 0 and int(ranges.group(2)) > 0
 
@@ -60,6 +62,7 @@ def test_bench_catches_fault_patch(tmp_path):
     values = figures(result.stdout)
     assert values["failures"] > 0
     assert values["codes_checked"] >= 2048
+    assert values["levels_checked"] >= 2048
 
 
 @pytest.mark.parametrize("original, slip", [
@@ -69,9 +72,42 @@ def test_bench_catches_fault_patch(tmp_path):
     ("code_range <= range_used;", "code_range <= rlow;"),
     # both comparators high read as +1
     ("assign digit_pos = cmp_hi && !cmp_lo;", "assign digit_pos = cmp_hi;"),
+    # the range is sampled in every conversion of a group
+    ("            if (group_last)\n                rlow <= range_low;",
+     "            rlow <= range_low;"),
+    # the column moves on after every conversion
+    ("csel <= 4'b0001 << (column + {1'b0, group_last});", "csel <= 4'b0001 << (column + 2'd1);"),
+    # the group's calibration is taken from the next group's
+    (".cal         (cal_used),", ".cal         (cal_next),"),
 ])
 def test_bench_catches_slip(tmp_path, original, slip):
     result = run_script(BENCH, tmp_path, slipped_copy(tmp_path, original, slip))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["failures"] > 0
+    assert "FAIL" in result.stdout
+
+
+@pytest.mark.parametrize("original, slip", [
+    # the black level truncated to 1/8 LSB in place of rounded
+    ("assign rounded_up = !black_used[6] && black_used[5:0] != 6'd0;",
+     "assign rounded_up = black_used[6:0] != 7'd0;"),
+    # the trimmed sum cut to 14 bits, so a white pixel wraps
+    ("trimmed[14] ? 13'd0 : (trimmed[13] ? 13'h1fff : trimmed[12:0])",
+     "trimmed[13] ? 13'd0 : trimmed[12:0]"),
+    # the update truncates its shifted difference
+    ("assign half    = cal_shift != 3'd0 && difference[cal_shift - 3'd1];",
+     "assign half    = 1'b0;"),
+    # the throwaway conversion gives a level
+    ("assign finish = load && group_last && counted;", "assign finish = load && group_last;"),
+])
+def test_bench_catches_trim_slip(tmp_path, original, slip):
+    source = TRIM.read_text()
+    assert source.count(original) == 1
+    folder = tmp_path / "slip"
+    folder.mkdir()
+    shutil.copy(RTL, folder / "sequencer.sv")
+    (folder / "black_level.sv").write_text(source.replace(original, slip))
+    result = run_script(BENCH, tmp_path, folder / "sequencer.sv")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures(result.stdout)["failures"] > 0
     assert "FAIL" in result.stdout
@@ -98,6 +134,38 @@ def test_reset_test_catches_missing_reset_value(tmp_path, register):
 
 
 # Broken inputs
+
+LEVELS_LINE = '$display("levels_checked = %0d", levels_checked);'
+
+
+def bench_copy(folder, line):
+    """Copy the bench scripts, the RTL and seq_tb with its levels line replaced."""
+    copy = folder / "project"
+    for name in ("rtl", "benches"):
+        (copy / name).mkdir(parents=True)
+    for source in (RTL, TRIM):
+        shutil.copy(source, copy / "rtl" / source.name)
+    for name in ("seq_tb.sh", "icarus_bench.sh"):
+        shutil.copy(ROOT / "benches" / name, copy / "benches" / name)
+    text = (ROOT / "benches" / "seq_tb.sv").read_text()
+    assert text.count(LEVELS_LINE) == 1
+    (copy / "benches" / "seq_tb.sv").write_text(text.replace(LEVELS_LINE, line))
+    return copy
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "levels_checked printed 0 times"),
+    ('$display("levels_checked = many");', "unreadable line"),
+    (LEVELS_LINE + "\n        " + LEVELS_LINE, "levels_checked printed 2 times"),
+    ('$display("levels_checked = %0d", levels_checked / 4);', "fewer than the 2100 planned"),
+])
+def test_bench_script_needs_levels_line(tmp_path, line, message):
+    copy = bench_copy(tmp_path, line)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    result = run([tool("sh"), copy / "benches" / "seq_tb.sh"], copy, 120, environment)
+    print(result.stdout[-300:], result.stderr[-300:])
+    assert result.returncode != 0
+    assert message in result.stderr
 
 @pytest.mark.parametrize("script", [BENCH, RESET_TEST])
 def test_missing_rtl_fails(tmp_path, script):

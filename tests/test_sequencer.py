@@ -13,6 +13,7 @@ from command_case import figures, run, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
+TRIM = ROOT / "rtl" / "black_level.sv"
 WRAPPER = ROOT / "rtl" / "sequencer_cosim.sv"
 SMOKE_BENCH = ROOT / "tests" / "rtl" / "sequencer_smoke_tb.sv"
 COSIM_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
@@ -24,7 +25,7 @@ SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 def build_smoke_bench(folder, rtl=RTL):
     output = folder / "smoke.vvp"
-    result = run([tool("iverilog"), "-g2012", "-o", output, rtl, SMOKE_BENCH], folder, 60)
+    result = run([tool("iverilog"), "-g2012", "-o", output, rtl, TRIM, SMOKE_BENCH], folder, 60)
     assert result.returncode == 0, result.stdout + result.stderr
     return output
 
@@ -49,7 +50,7 @@ def test_smoke_bench_passes(tmp_path):
     ("cycle9_tick2  = cycle == 4'd9 && tick == 2'd2",
      "cycle9_tick2  = cycle == 4'd9 && tick == 2'd1"),
     # digit 10 of -1 is dropped
-    ("code       <= digit_neg ?", "code       <= 1'b0 ?"),
+    ("assign code_next = digit_neg ?", "assign code_next = 1'b0 ?"),
     # strobe on the rising edge
     ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
 ])
@@ -78,6 +79,9 @@ COSIM_EXPECTED = {
     "second_valid": 1.8,
     "second_col0": 1.8,
     "second_range": 1.8,
+    "level_second": 3328,
+    "first_level_valid": 0.0,
+    "second_level_valid": 1.8,
 }
 
 # Clock edges of the deck, each output allowed 5 ns of delay
@@ -98,7 +102,7 @@ def prepare_cosim(folder):
     build = folder / "build"
     build.mkdir()
     result = run([tool("iverilog"), "-g2012", "-o", build / "sequencer_cosim.vvp", RTL,
-                  WRAPPER], folder, 60)
+                  TRIM, WRAPPER], folder, 60)
     assert result.returncode == 0, result.stdout + result.stderr
     deck = folder / "cosim_smoke.sp"
     deck.write_text(COSIM_DECK.read_text().replace("$ROOT", str(folder)))
@@ -289,9 +293,12 @@ rhi hi_src cmp_hi 50
 vlo lo_src 0 pwl(0 0 4.145u 0 4.147u {{vddd}} 5.145u {{vddd}} 5.147u 0 8.145u 0
 + 8.147u {{vddd}} 9.145u {{vddd}} 9.147u 0 10.895u 0 10.897u {{vddd}})
 rlo lo_src cmp_lo 50
-xseq clk rst_n range_low cmp_hi cmp_lo ph2 acq1 acq2 rlow dp dn csel0 csel1 csel2 csel3
+* cal, cal_shift, average and pedestal tied low
+xseq clk rst_n range_low vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd
++ cmp_hi cmp_lo ph2 acq1 acq2 rlow dp dn csel0 csel1 csel2 csel3
 + strobe code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_valid code_col0
-+ code_col1 code_range vddd vssd sequencer_hd
++ code_col1 code_range level0 level1 level2 level3 level4 level5 level6 level7 level8
++ level9 level10 level11 level12 level_valid vddd vssd sequencer_hd
 .control
 save strobe acq1 ph2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdd#branch
 tran 1n 11.2u 0 10n
@@ -313,11 +320,13 @@ print code power_uw
 """
 
 
+# The netlist with the black-level trim has about 870 cells, and this deck
+# takes about half an hour on one core.
 def test_gate_netlist_converts_like_rtl(tmp_path, synthesised):
     deck = tmp_path / "gate.sp"
     deck.write_text(GATE_DECK.format(pdk=synthesised["pdk"], netlist=synthesised["spice"]))
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    result = run([tool("ngspice"), "-b", deck.name], tmp_path, 1200)
+    result = run([tool("ngspice"), "-b", deck.name], tmp_path, 4800)
     assert result.returncode == 0, result.stdout + result.stderr
     values = figures(result.stdout)
     print({name: values.get(name) for name in ("code", "t_strobe_rise", "t_acq1_fall",

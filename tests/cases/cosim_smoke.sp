@@ -15,6 +15,22 @@ vrange range_src 0 pwl(0 0 1.5u 0 1.502u {vddd})
 rrange range_src range_low 50
 crange range_low 0 10f
 
+* Modes: no calibration, M = 1, pedestal 38 (bits 5, 2 and 1)
+vlow low_src 0 0
+vhigh high_src 0 {vddd}
+rcal low_src cal 50
+rshift0 low_src cal_shift0 50
+rshift1 low_src cal_shift1 50
+rshift2 low_src cal_shift2 50
+raverage0 low_src average0 50
+raverage1 low_src average1 50
+rpedestal0 low_src pedestal0 50
+rpedestal1 high_src pedestal1 50
+rpedestal2 high_src pedestal2 50
+rpedestal3 low_src pedestal3 50
+rpedestal4 low_src pedestal4 50
+rpedestal5 high_src pedestal5 50
+
 * Comparator decisions, each one set 20 ns after its strobe rises
 * Digits of the first conversion are +1 0 -1 +1 +1 0 -1 0 +1 -1 (code 748),
 * of the second -1 +1 0 0 -1 +1 +1 -1 0 +1 (code 378), where digit 4 of the
@@ -35,29 +51,40 @@ clo cmp_lo 0 10f
 
 * Sequencer in Icarus
 * Both node lists are bound MSB first.
-aadc [clk rst_n range_low cmp_hi cmp_lo] [clk_d rst_d range_d hi_d lo_d] to_logic
+aadc [clk rst_n range_low cal cal_shift2 cal_shift1 cal_shift0 average1 average0
++ pedestal5 pedestal4 pedestal3 pedestal2 pedestal1 pedestal0 cmp_hi cmp_lo]
++ [clk_d rst_d range_d cal_d shift2_d shift1_d shift0_d average1_d average0_d
++ pedestal5_d pedestal4_d pedestal3_d pedestal2_d pedestal1_d pedestal0_d hi_d lo_d] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
-aseq [clk_d rst_d range_d hi_d lo_d]
+aseq [clk_d rst_d range_d cal_d shift2_d shift1_d shift0_d average1_d average0_d
++ pedestal5_d pedestal4_d pedestal3_d pedestal2_d pedestal1_d pedestal0_d hi_d lo_d]
 + [ph2_d acq1_d acq2_d rlow_d dp_d dn_d csel3_d csel2_d csel1_d csel0_d strobe_d
 + code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ valid_d col1_d col0_d range_out_d] seqmodel
++ valid_d col1_d col0_d range_out_d
++ level12_d level11_d level10_d level9_d level8_d level7_d level6_d level5_d level4_d
++ level3_d level2_d level1_d level0_d level_valid_d] seqmodel
 .model seqmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"]
 + delay=500p
 
 adac [ph2_d acq1_d acq2_d rlow_d dp_d dn_d csel3_d csel2_d csel1_d csel0_d strobe_d
 + code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ valid_d col1_d col0_d range_out_d]
++ valid_d col1_d col0_d range_out_d
++ level12_d level11_d level10_d level9_d level8_d level7_d level6_d level5_d level4_d
++ level3_d level2_d level1_d level0_d level_valid_d]
 + [ph2 acq1 acq2 rlow dp dn csel3 csel2 csel1 csel0 strobe
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ code_valid code_col1 code_col0 code_range] to_analog
++ code_valid code_col1 code_col0 code_range
++ level12 level11 level10 level9 level8 level7 level6 level5 level4
++ level3 level2 level1 level0 level_valid] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=300p t_fall=300p
 
 .control
 set num_threads=1
 save clk ph2 strobe acq1 acq2 rlow dp dn csel0 csel1 code_valid code_col0 code_col1 code_range
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 level_valid
++ level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
 tran 1n 22u
 
 * Check the outputs held in reset
@@ -92,7 +119,18 @@ meas tran first_range find v(code_range) at=11.125u
 meas tran second_valid find v(code_valid) at=21.125u
 meas tran second_col0 find v(code_col0) at=21.125u
 meas tran second_range find v(code_range) at=21.125u
-print code_first code_second
+
+* Read the level of the second code, 8 * (378 + 38)
+let level_second = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12
+  meas tran level_bit$bit find v(level$bit) at=21.125u
+  let level_second = level_second + weight * (level_bit$bit gt 0.9)
+  let weight = 2 * weight
+end
+meas tran first_level_valid find v(level_valid) at=11.125u
+meas tran second_level_valid find v(level_valid) at=21.125u
+print code_first code_second level_second
 .endc
 
 .end

@@ -1,4 +1,4 @@
-resistive loads of known power, measured as the power bench measures
+resistive loads of known power, measured as the power decks measure
 .param vdd=1.8 vddd=1.8
 
 vdda vdda 0 {vdd}
@@ -14,13 +14,11 @@ rrefpload vrefp 0 12900
 vrefn_s vrefn_s 0 0.3
 rrefn vrefn_s vrefn 100
 rrefnload vrefn 0 2900
-ibias_s 0 ibias 5u
-rbias ibias 0 10meg
-cbias ibias 0 1p
-rbiasload ibias 0 100k
 vclk clk_s 0 pulse(0 {vddd} 249n 2n 2n 123n 250n)
 rclk clk_s clk 50
 rclkload clk 0 1750
+vvalid level_valid 0 {vddd}
+vcodevalid code_valid 0 {vddd}
 
 MEASUREMENT
 .end

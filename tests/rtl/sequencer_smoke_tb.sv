@@ -10,6 +10,10 @@ module sequencer_smoke_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       range_low = 1'b0;
+    logic       cal = 1'b0;
+    logic [2:0] cal_shift = 3'd0;
+    logic [1:0] average = 2'd0;
+    logic [5:0] pedestal = 6'd0;
     logic       cmp_hi = 1'b0;
     logic       cmp_lo = 1'b0;
     logic       ph2, acq1, acq2, rlow, dp, dn, strobe;
@@ -18,6 +22,8 @@ module sequencer_smoke_tb;
     logic       code_valid;
     logic [1:0] code_col;
     logic       code_range;
+    logic [12:0] level;
+    logic       level_valid;
 
     sequencer dut (.*);
 
@@ -152,6 +158,8 @@ module sequencer_smoke_tb;
             expect_bit("code_valid", code_valid, 1'b0);
             expect_vector("code_col", code_col, 0, ^code_col === 1'bx);
             expect_bit("code_range", code_range, 1'b0);
+            expect_vector("level", level, 0, ^level === 1'bx);
+            expect_bit("level_valid", level_valid, 1'b0);
         end else begin
             done = conversion - 1;
             expect_vector("code", code, expected_code[done], ^code === 1'bx);
@@ -159,6 +167,10 @@ module sequencer_smoke_tb;
             expect_vector("code_col", code_col, (g / 40 - 1) % 4, ^code_col === 1'bx);
             expect_bit("code_range", code_range,
                        g < 80 ? 1'b0 : range_schedule[conversion_of(g - 80)]);
+
+            // With the modes idle every valid code is a level of its own
+            expect_vector("level", level, g >= 80 ? 8 * expected_code[done] : 0, ^level === 1'bx);
+            expect_bit("level_valid", level_valid, g >= 80);
         end
     endtask
 
@@ -231,6 +243,8 @@ module sequencer_smoke_tb;
         expect_bit("code_valid in reset", code_valid, 1'b0);
         expect_vector("code_col in reset", code_col, 0, ^code_col === 1'bx);
         expect_bit("code_range in reset", code_range, 1'b0);
+        expect_vector("level in reset", level, 0, ^level === 1'bx);
+        expect_bit("level_valid in reset", level_valid, 1'b0);
     endtask
 
 endmodule

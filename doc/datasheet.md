@@ -11,8 +11,10 @@ You can choose between two input ranges at run time. The 1.0 V range serves brig
  vrefp vrefn ->  C1 C2 CA C3        ota(+) <- vmid |                               ref_ladder <-- vrefp, vrefn
  vmid -------->  switches   <-- y -----------------+--> comparator (lo) <-- vthn --+
                    ^ 22 enables                    |        | cmp_hi, cmp_lo
-               phase_gen <-- ph2 acq1 acq2 rlow dp dn csel[3:0] <-- sequencer <-- clk, rst_n, range_low
-                                          strobe -----------+        +--> code[9:0], code_valid, code_col[1:0], code_range
+               phase_gen <-- ph2 acq1 acq2 rlow dp dn csel[3:0] <-- sequencer <-- clk, rst_n, range_low, cal, cal_shift[2:0],
+                                          strobe -----------+     |         average[1:0], pedestal[5:0]
+                                                                  +--> code[9:0], code_valid, code_col[1:0], code_range,
+                                                                       level[12:0], level_valid
 ```
 
 | Block | Content |
@@ -22,7 +24,7 @@ You can choose between two input ranges at run time. The 1.0 V range serves brig
 | phase_gen | Non-overlapping phases with early, middle and late copies, and the decoding of the 22 switch enables |
 | ref_ladder | res_high_po divider for the decision levels VMID ± Vref/4 |
 | comparator | Resistor-loaded preamplifier, StrongARM latch and set-reset latch, two of them |
-| sequencer | Tick and cycle counters, column rotation, digit capture and RSD-to-binary correction |
+| sequencer | Tick and cycle counters, column rotation, digit capture, RSD-to-binary correction, black-level trim and averaging |
 
 ## Pins
 
@@ -35,10 +37,16 @@ You can choose between two input ranges at run time. The 1.0 V range serves brig
 | clk | digital in | 4 MHz clock, one tick of 250 ns |
 | rst_n | digital in | Asynchronous reset, active low |
 | range_low | digital in | 1 selects the 250 mV range |
+| cal | digital in | 1 calibrates the black level of the current range with every group |
+| cal_shift[2:0] | digital in | k, the weight 2^−k of each new calibration |
+| average[1:0] | digital in | M = 2^average conversions of each column in a group, 1 to 8 |
+| pedestal[5:0] | digital in | Codes added to level after the subtraction of the black level |
 | code[9:0] | digital out | Conversion result, straight binary, 512 at VMID |
 | code_valid | digital out | High from the second code after reset |
 | code_col[1:0] | digital out | Column whose level gave the code |
 | code_range | digital out | Range in which that level was sampled, 1 for 250 mV |
+| level[12:0] | digital out | Trimmed and averaged result of a group, in 1/8 LSB |
+| level_valid | digital out | High for one conversion with each new level |
 | vdda, vddd | supply | Analog and digital supplies |
 | vssa | supply | Ground, also the substrate |
 
@@ -54,6 +62,7 @@ You can choose between two input ranges at run time. The 1.0 V range serves brig
 | clk | | 4 | | MHz |
 | Source impedance of each column | | | 5 | kΩ |
 | Source impedance of vmid, vrefp, vrefn | | | 100 | Ω |
+| Black level during a calibration, above code 0 | 24 | | | codes |
 
 The converter benches drive every input through these source impedances, the clock with 2 ns edges through 50 Ω, and the bias current from 10 MΩ in parallel with 1 pF.
 
@@ -68,11 +77,41 @@ A conversion takes ten cycles of four clock ticks. In cycle 0 the OTA is reset a
 | Digit 10 strobed | 875 ns into cycle 9 |
 | code, code_col, code_range and code_valid change | 10 µs, at the rising edge that starts the next conversion |
 
-Each code therefore leaves one conversion time after its column was sampled, and it stays on the outputs for the next 10 µs. The columns are converted in the order 0, 1, 2, 3. `range_low` is read once a conversion, at the end of tick 0 of cycle 1, and selects the range of the next acquisition, so a code may still come from the old range for up to two conversions after you change it. Read `code_range` with every code instead of keeping track of the setting.
+Each code therefore leaves one conversion time after its column was sampled, and it stays on the outputs for the next 10 µs. The columns are converted in the order 0, 1, 2, 3. `range_low` is read at the end of tick 0 of cycle 1 of the last conversion of a group (every conversion when M = 1) and selects the range of the next group, so a code may still come from the old range for up to two groups after you change it. Read `code_range` with every code instead of keeping track of the setting.
 
-After `rst_n` is released the sequencer starts with column 0, and the first code is marked invalid with `code_valid` low. The OTA is reset in every acquisition, so an over-range column leaves nothing behind for the next one.
+After `rst_n` is released the sequencer starts with a throwaway conversion of column 0, whose code is marked invalid with `code_valid` low. The OTA is reset in every acquisition, so an over-range column leaves nothing behind for the next one.
 
-An input above the range reads 1023 and one below reads 0. The offset is not trimmed: it is reported in the table below, and a black-level trim in the digital domain is expected to remove it.
+An input above the range reads 1023 and one below reads 0. The raw code is never trimmed, and its offset is reported in the table below. The trimmed result leaves on `level`.
+
+## Black-level trim and averaging
+
+The converter's offset is common to its four columns but differs from converter to converter, by several codes at 1σ, so an array of converters would print it as a column pattern. The sequencer removes it digitally. It keeps one black level B for each range, measured while `cal` is high and the sensor presents its black level on the columns (optical-black rows, or pixels held in reset), and subtracts it from every later result. Per-column offsets of the sensor's own column circuits are outside the converter and are left to the sensor's back end.
+
+The results leave in groups. A group is M = 2^`average` conversions in a row of one column in one range, and m is the mean of their codes. The columns still follow in the order 0, 1, 2, 3, each for a whole group, so each column is converted at 25/M kS/s. For every group the sequencer outputs
+
+level = clip(8·m − round(B) + 8·`pedestal`, 0, 8191)
+
+in 1/8 LSB, formed in a 15-bit signed sum so that a white pixel cannot wrap to black. `level` and `level_valid` change at the same clock edge as the group's last code, so `code_col` and `code_range` at that edge name the column and range of the level. `level_valid` is high for the conversion time that follows, so with M = 1 it stays high. Averaging divides the converter's white noise by √M. Its low-frequency noise below about 25 kHz is common to the conversions of a group and is not reduced.
+
+In a calibration group the level is formed with B as it was, and B then moves by a share 2^−k (k = `cal_shift`) of the difference: B ← B + round((8·m − B)·2^−k). B is held with seven fraction bits below 1/8 LSB, so a small offset change still moves it and noise does not ratchet it. The first calibration of a range after reset loads B directly and sets that range's loaded flag. Until a range is loaded, its level carries no subtraction. With k = 7 the black level settles in about 128 calibration groups, and its remaining error is near 0.05 LSB at 1σ, from the noise of the calibrations and from the rounding of B to 1/8 LSB.
+
+| Register | Width | Reset state |
+|---|---|---|
+| B of the 1.0 V range | 20 bits, 2^−10 LSB | 0, not loaded |
+| B of the 250 mV range | 20 bits, 2^−10 LSB | 0, not loaded |
+| Modes of the group under way (`cal`, `cal_shift`, `average`, `pedestal`, range) | 12 bits | all 0: M = 1, no calibration, k = 0, no pedestal, 1.0 V range |
+| Modes of the next group | 12 bits | all 0 |
+| `level`, `level_valid` | 13 bits, 1 bit | 0 |
+
+`range_low`, `cal`, `cal_shift`, `average` and `pedestal` are sampled together at the end of tick 0 of cycle 1 of a group's last conversion, and govern the whole next group. A change at any other time waits for that point, so every group has one range and one mode. The first conversion after reset is a throwaway on column 0 in the 1.0 V range, whose code leaves with `code_valid` low. It forms no group, no calibration and no level, and the modes sampled in it govern the first group, which starts on column 1.
+
+| Event | Time |
+|---|---|
+| Modes sampled | 1.25 µs into the last conversion of a group |
+| Group's columns sampled | 0 to 500 ns into each of its M conversions |
+| `level` and `level_valid` change | with the group's last code, 10 µs after its last sample |
+
+Place the black level at least 24 codes above code 0 in both ranges. A column whose raw code is clipped at 0 cannot be trimmed, and 24 codes cover the mean offset, three times its spread between converters and three times the noise. Set `pedestal` high enough that the dark noise is not clipped at level 0, such as 8 codes.
 
 ## Performance
 
@@ -132,7 +171,7 @@ Every figure below comes from the sign-off in `.ci/run` on a clean clone of comm
 | doubling error epsilon of the drawn blocks at the typical corner without mismatch | at least -0.23, at most 0.23 | -0.059816 | % | tt | -0.059816 | -0.059816 | block decks | met |
 <!-- figures end -->
 
-The noise is an estimate from `.noise` of the sampling, transfer, hold and amplify configurations, each frozen in one switch setting, because ngspice has no periodic noise analysis. The model's SNDR uses the same estimate, with the 1.0 V range's sampling noise taken as twice the 250 mV range's in rms (a quarter of the capacitance samples) and its transfer noise at the 250 mV figure.
+The noise is an estimate from `.noise` of the sampling, transfer, hold and amplify configurations, each frozen in one switch setting, because ngspice has no periodic noise analysis. Each phase is integrated from 100 kHz, and the OTA's noise from 10 Hz to 100 kHz, which is the same in every phase of one 10 µs conversion, is added as an offset would be, (G + 4)/G times its value at the OTA's input. The model's SNDR, trim residual and averaged noise use the same figures, including the 1.0 V range's own sampling and transfer configurations.
 
 ## Curves
 
@@ -160,9 +199,15 @@ The behavioural model in `model/` follows *Low-Power Architectures for Single-Ch
 
 | Step | Equation |
 |---|---|
-| Acquisition | y0 = G·(1 + δ)·(vin − VMID) + Voff1, with G = 1 or 4 |
-| Residue cycle k = 1 to 9 | y(k) = 2·(1 + ε)·y(k−1) − D(k)·(1 + β)·Vref + Voff2 |
-| Digit | D(k) = +1 above the high decision level, −1 below the low one, else 0 |
+| Acquisition | y0 = G·(1 + δ)·(vin − VMID) + Voff1 + (G + 1)·n, with G = 1 or 4 |
+| Residue cycle k = 1 to 9 | y(k) = 2·(1 + ε)·y(k−1) − D(k)·(1 + β)·Vref + Voff2 + 3·n |
+| Digits 1 to 9 | D(k) = +1 above the high decision level, −1 below the low one, else 0, decided on y(k−1) |
+| Digit 10 | decided on the amplify output of cycle 9, y(9) − Vhold − n |
 | Code | code = (ΣD(i)·2^(10−i) + 1024) >> 1 |
+| Group | m = (code1 + … + codeM)/M |
+| Level | level = clip(8·m − round(B) + 8·pedestal, 0, 8191) |
+| Calibration | B ← B + round((8·m − B)·2^−k), in units of 2^−10 LSB |
 
-Every parameter is taken from block decks at the run's corner and mismatch sample: δ and Voff1 of each range from two acquisitions, ε, β and Voff2 from a least-squares fit over held residues from −0.4 V to +0.4 V with every digit, both decision levels from a search with the comparators and the ladder, and the noise of each phase from the noise deck. The residue deck runs the OTA, the network, the phase generator, the ladder and both comparators with the sequencer's outputs from sources. With the doubling written this way the largest DNL is near ε·2^8, so 0.6 LSB asks for |ε| below 0.23 %.
+y is the held value at the end of each hold, and n the OTA's low-frequency noise, drawn once a conversion (its part below 25 kHz once a group), which enters like an OTA offset. White noise is added to y0 and to every y(k). Every parameter is taken from block decks at the run's corner and mismatch sample: δ and Voff1 of each range from two acquisitions, ε, β and Voff2 from a least-squares fit over held residues from −0.5 V to +0.5 V with every digit, the hold step Vhold from the same residues, both decision levels from a search with the comparators and the ladder, and the noise of each phase from the noise deck. The residue deck runs the OTA, the network, the phase generator, the ladder and both comparators with the sequencer's outputs from sources. DNL and INL come from every code transition, found by bisection on the model. With the doubling written this way the largest DNL is near ε·2^8, so 0.6 LSB asks for |ε| below 0.23 %.
+
+The trim residual is the model's offset left at a black level of code 64 after more than 1024 calibrations at k = 7 with noise, the noise-averaged code of the black input less round(B)/8. The averaged noise is the input-referred noise of the level with M = 4 in the 250 mV range, from the noise figures with the low-frequency part below 25 kHz left unaveraged.
