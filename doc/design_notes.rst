@@ -285,7 +285,11 @@ each update, 8·m shifted by seven bits, has its seven low bits at zero, so
 a rounded update at k = 7 stops anywhere within ±64 units (±1/16 LSB) of
 the target, and B sits near the edges of its rounding to 1/8 LSB more
 often than a uniform spread would. Three times 0.055 LSB leaves about
-0.035 LSB of the ±0.2 LSB row for the mean of a corner.
+0.035 LSB of the ±0.2 LSB row for the mean of a corner. In the sign-off of
+commit e313e9b σ ran from 0.036 to 0.062 LSB over the corners and ranges,
+and the 1.0 V range at ff reached −0.181 to +0.193 LSB, so the row is met
+with little margin there. Before the trim the same samples spread by σ of
+3.5 to 5.9 codes.
 
 Transistor run of the larger sequencer
 --------------------------------------
@@ -315,3 +319,19 @@ and reltol = 1e-3 with abstol = 1e-10 and chgtol = 1e-13 gave 3.74 µW in
 4.33 µW in 68 s, which the deck keeps. Device bypass and ``noopiter`` took
 4.2 µs of the new netlist from 274 s to 217 s and moved its power from
 13.109 µW to 13.129 µW.
+
+On the 832-cell netlist of commit e313e9b the transistor deck gave
+12.67 µW over the second conversion (level formed at its last edge, 39
+minutes on one core beside the sign-off), against 29.5 µW from the gate
+activity and the Liberty in the power bench. Most of the difference is the
+flip-flops' internal power, which the Liberty gives as about 0.17 µW for
+each flip-flop at 4 MHz, so the bench's figure is the conservative one.
+
+Width of a cosimulated port
+---------------------------
+
+With the trim's 14 new outputs the sequencer's cosimulated output vector
+grew to 39 bits, and ngspice then hung in an endless loop at the first
+step. The Icarus side of ``d_cosim`` carries at most 32 bits a port, so the
+wrapper now has two output vectors, ``out_vec`` (25 bits, as before) and
+``level_vec`` (14 bits), whose nodes follow each other in the harness.

@@ -314,18 +314,23 @@ before they were built.
        10 of them in the sequencer's transistors, and eight black levels of
        20 bits would multiply those.
      - serious
-     - Two black levels instead of eight, and the sequencer's transistors
-       in a deck of their own that runs beside the converter's, so that the
-       bench lasts as long as the longer of the two.
-     - ``power`` (``benches/power.py``), with its run time in the closing
-       note and a time-out of at least twice that.
+     - Two black levels instead of eight. The sequencer's 832 cells at
+       transistor level still took 39 minutes for the two conversions that
+       reach a level, so the power bench takes the converter from the
+       transistors with the sequencer as RTL, and the sequencer's share from
+       its gate activity with the kit's typical Liberty. The transistor deck
+       of the sequencer is a make target whose result is in the design
+       notes.
+     - ``power`` (``benches/power.py``), 1.0 minute in CI with a time-out of
+       10 minutes.
    * - 18
      - 40 µW is not plausible for eight black levels of 20 bits, because
        every flip-flop is clocked every tick.
      - moderate
      - Two black levels, loaded only by a calibration group.
-     - ``power_sequencer`` at tt, from the synthesised cells at transistor
-       level.
+     - ``power_sequencer`` at tt, 29.5 µW from the gate activity and the
+       Liberty, and 12.7 µW from the transistor deck of the same conversion
+       (design notes).
    * - 19
      - A 700 µm stick cannot hold the blocks. The network and the OTA alone
        take 567 µm at 40 µm width.
@@ -418,10 +423,13 @@ independent models of its arithmetic and its run times.
      - moderate
      - The residue deck runs with device bypass and a 20 ns largest step,
        and the decision search with shorter runs, which moved ε by at most
-       0.015 % and the offsets by at most 0.11 mV. The power bench runs the
-       converter and the sequencer's transistors as two decks at once.
-     - CI on a clean clone, with the wall time and each long bench's run
-       time in its closing note.
+       0.015 % and the offsets by at most 0.11 mV. The power bench no longer
+       simulates the sequencer's transistors (row 17), so it takes a minute
+       wherever it starts. The longest runs, the DC-level decks, are named
+       by the first locked rows and start first.
+     - The clean-clone CI run of commit e313e9b: 34 minutes on 8 cores,
+       DC-level runs 13.8 to 14.4 minutes starting at once, linearity runs
+       0.9 to 1.7 minutes, power 1.0 minute, trim 7.3 minutes.
    * - 28
      - ``make convert VIN=abc`` ran into a fatal ngspice error.
      - minor

@@ -25,6 +25,8 @@ FIGURE_SOURCES = {
     "ota_offset_mv": "block decks",
     "decision_error_mv": "block decks",
     "epsilon_pct": "block decks",
+    "sequencer_uw": "gates, Liberty",
+    "total_uw": "transistors, sequencer from gates and Liberty",
 }
 
 

@@ -7,17 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from log_case import with_value
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "post"))
 import dc_levels  # noqa: E402
 
 IDEAL = (ROOT / "tests/cases/dc_levels_ideal.log").read_text()
-
-
-def with_value(text, name, value):
-    changed, count = re.subn(rf"(?m)^({name}\s*=\s*)\S+", rf"\g<1>{value}", text)
-    assert count == 1, name
-    return changed
 
 
 def shifted_code(text, level, delta):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from log_case import with_value
+
 from spice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,12 +34,6 @@ def synthetic(epsilon, reference_error, offset, chains=CHAINS, steps=None):
         lines += [f"digit_{chain}_{cycle} = {digit:.6e}" for cycle, digit in enumerate(digits, 1)]
         lines += [f"amplified_{chain}_{cycle} = {held[cycle] - steps.pop(0):.9e}" for cycle in range(1, len(held))]
     return "\n".join(lines) + "\n"
-
-
-def with_value(text, name, value):
-    changed, count = re.subn(rf"(?m)^({name}\s*=\s*)\S+", rf"\g<1>{value}", text)
-    assert count == 1, name
-    return changed
 
 
 def run(text):

@@ -1,34 +1,41 @@
 # pudcyc
 
-pudcyc is a column-parallel cyclic ADC for the readout of a low-power CMOS image sensor on SKY130. It converts a correlated-double-sampled pixel level into a 10-bit code every 10 µs (100 kS/s), and one converter serves four pixel columns in turn. The converter resolves 1.5 bits a cycle with redundant signed digits (RSD), so comparator and OTA offsets become a digital offset and the linearity is set by the doubling error of one switched-capacitor stage. Two input ranges are offered: 1.0 V full scale, and 250 mV full scale with a gain of 4 applied while the sample is transferred, for low light.
+pudcyc is a column-parallel cyclic ADC for the readout of a low-power CMOS image sensor on SKY130. It converts a correlated-double-sampled pixel level into a 10-bit code every 10 µs (100 kS/s), and one converter serves four pixel columns in turn. The converter resolves 1.5 bits a cycle with redundant signed digits (RSD), so comparator and OTA offsets become a digital offset and the linearity is set by the doubling error of one switched-capacitor stage. Two input ranges are offered: 1.0 V full scale, and 250 mV full scale with a gain of 4 applied while the sample is transferred, for low light. The sequencer also removes the converter's offset with a black level measured during calibration, one for each range, and can average 1 to 8 conversions of each column, so that the trimmed level leaves without a column pattern.
 
 The whole converter is described at transistor level in hand-written SPICE on the sky130 kit, with the conversion sequencer in SystemVerilog. The OTA and the switched-capacitor network are drawn by Magic scripts from the kit's device generators, pass DRC and LVS, and are simulated from their extracted layouts in every converter bench. The phase generator, the comparators and the reference ladder are schematics.
 
-A behavioural model in Python (`model/`) takes the doubling error, the reference and acquisition gain errors, the offsets, the decision levels and the noise of each phase from block decks at every corner and mismatch sample, and gives the DNL, INL, missing codes and SNDR that transistor runs are too slow for. The same model, without noise, converts the DC-level benches' inputs and must agree with the transistors within one code. The sequencer has its own self-checking bench against a separately written reference model, a reset test in Icarus, and a run through the stock OpenROAD flow on sky130hd.
+A behavioural model in Python (`model/`) takes the doubling error, the reference and acquisition gain errors, the offsets, the decision levels and the noise of each phase from block decks at every corner and mismatch sample, and gives the DNL, INL, missing codes and SNDR that transistor runs are too slow for. The same model, without noise, converts the DC-level benches' inputs and must agree with the transistors within one code. The model also runs the black-level calibration with its noise and gives the offset left after the trim and the noise of the averaged level. The sequencer has its own self-checking bench against separately written reference models of the conversion and of the trim and averaging, a reset test in Icarus, and a run through the stock OpenROAD flow on sky130hd. A transistor-level deck converts a black level, calibrates and averages at tt.
 
-The datasheet, `doc/datasheet.md`, is the user guide: block diagram, pins, operating conditions, conversion timing, every figure with its limit and source, and the main curves.
+The datasheet, `doc/datasheet.md`, is the user guide: block diagram, pins, operating conditions, conversion timing, the trim and averaging modes, every figure with its limit and source, and the main curves.
 
 ## Results
 
-`.ci/run` on a clean clone of commit 0f0aefc (2026-12-20, empty HOME, 8 cores) took 58 minutes and ended with `SIGNOFF PASS pudcyc`, `SIGNOFF PASS ota` and `SIGNOFF PASS sc_network`, with all three planted faults of the converter and the network's layout fault caught. Every figure below comes from that run. Transistor figures have the OTA and the switched-capacitor network extracted from their layouts and the other blocks as schematics, and model figures use the block parameters of each corner and mismatch sample. The corners are tt (1.80 V, 27 °C), ss (1.62 V, −20 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). Noise and phase margin also run each corner at −20 °C and 85 °C, and the model's rows cover 20 fixed-seed mismatch samples at each corner. The datasheet has every row.
+`.ci/run` on a clean clone of commit e313e9b (2026-12-20, empty HOME, 8 cores) took 34 minutes and ended with `SIGNOFF PASS pudcyc`, `SIGNOFF PASS ota` and `SIGNOFF PASS sc_network`, with all three planted faults of the converter and the network's layout fault caught. Every figure below comes from that run. Transistor figures have the OTA and the switched-capacitor network extracted from their layouts and the other blocks as schematics, and model figures use the block parameters of each corner and mismatch sample. The corners are tt (1.80 V, 27 °C), ss (1.62 V, −20 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). Noise and phase margin also run each corner at −20 °C and 85 °C, and the model's rows cover 20 fixed-seed mismatch samples at each corner. The datasheet has every row.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | DC-level error, 1.0 V range (LSB) | 1.5, 1.0 at tt | 0.82 (0.31 at tt) | ff | transistors |
 | DC-level error, 250 mV range (LSB) | 1.5, 1.0 at tt | 0.46 | tt | transistors |
 | Model against transistors on the DC levels (codes) | 1 | 1 | every corner | transistors and model |
-| DNL, 1.0 V and 250 mV ranges (LSB) | 0.6 | 0.25 | tt sample 17, ff sample 20 | model |
-| INL, 1.0 V and 250 mV ranges (LSB) | 1.5 | 0.35 | tt sample 17 | model |
+| DNL, 1.0 V and 250 mV ranges (LSB) | 0.6 | 0.26 | ff sample 15 | model |
+| INL, 1.0 V and 250 mV ranges (LSB) | 1.5 | 0.32 | ff sample 15 | model |
 | Missing codes | 0 | 0 | | model |
-| Input-referred noise, 250 mV range, estimate (µV rms) | 120 | 102.2 | ff, 85 °C | transistors |
+| Input-referred noise, 250 mV range, estimate (µV rms) | 120 | 102.6 | ff, 85 °C | transistors |
+| Noise of the level averaged over M = 4, 250 mV range, estimate (µV rms) | 60 | 52.8 | ff sample 6 | model |
 | Amplify settling 350 ns after a 1.0 V step (LSB) | 0.25 at ss | 0.014 | ss | transistors |
 | OTA loop phase margin, worst of five configurations (°) | 60 | 68.4 | ff, 85 °C | transistors |
-| Power at 100 kS/s, sequencer included (µW) | 300 | 137.4 | tt | transistors |
-| SNDR, 1.0 V range, stretch (dB) | 58 | 58.3 | tt | model |
+| Power at 100 kS/s, sequencer and both modes included (µW) | 300 | 186.0 | tt | transistors, sequencer from gates and Liberty |
+| Sequencer's own power (µW) | 40 | 29.5 | tt | gates, Liberty |
+| SNDR, 1.0 V range, stretch (dB) | 58 | 59.2 | tt | model |
 | Offset before trim (LSB) | reported | 8.2 (1.0 V), 16.3 (250 mV) | ff | transistors |
-| OTA input offset, mean ± 3σ (mV) | ±3.7 | −1.97 to 2.11 | ss, ff | block decks |
-| Sequencer bench failures, codes checked | 0, 2048 | 0 of 2101 | | RTL, Icarus |
-| Routing violations, setup and hold slack, slow and fast (ns) | 0, 0 | 0, 72.5 and 0.16 | | OpenROAD flow |
+| Offset before trim at a black level of code 64, mean and σ over mismatch (LSB) | reported | −0.1 to 17.5, σ 5.7 to 5.9 (250 mV), 1.0 to 9.7, σ 3.5 to 3.8 (1.0 V) | ss to ff | model |
+| Offset left after the trim at k = 7, mean ± 3σ (LSB) | ±0.2 | −0.18 to 0.19 (1.0 V), −0.16 to 0.17 (250 mV), σ 0.036 to 0.062 | ff | model |
+| Trim on the transistors: level errors, offset at the level nearest black | 0, ±1 LSB | 0, 0.0001 LSB | tt | transistors |
+| OTA input offset, mean ± 3σ (mV) | ±3.7 | −1.96 to 2.11 | ff | block decks |
+| Sequencer bench failures, codes and levels checked | 0, 2048, 2048 | 0 of 5608 codes and 2101 levels | | RTL, Icarus |
+| Routing violations, setup and hold slack, slow and fast (ns) | 0, 0 | 0, 72.3 and 0.15 | | OpenROAD flow |
+
+The power is 123.8 µW from vdda, 32.7 µW for the references and the bias current, each counted as drawn from vdda, and 29.5 µW for the sequencer. The sequencer's transistor deck (`make deck-power_sequencer`) gave 12.7 µW for the same conversion, so its Liberty figure is the conservative one (design notes, transistor run of the larger sequencer).
 
 The drawn blocks' own configurations in the same run:
 
@@ -43,13 +50,15 @@ Each long bench's run time in that run, with every core busy, and the time-out t
 
 | Bench | Runs | Time of one run | Time-out |
 |---|---|---|---|
-| dc_levels_1v, dc_levels_250m (transistors, then the block decks and the model) | 3 each | 21.0 to 21.7 min | 60 min |
-| power | 1 | 14.2 min | 60 min |
-| linearity | 61 | 2.0 to 3.3 min | 8 min |
-| dynamic | 1 | 2.9 min | 8 min |
-| seq_flow | 1 | 3.8 min | 30 min |
-| phase_gen_timing, comparator_char | 3 each | 2.3 min or less | 30 min |
-| ota_loop, settling, noise, seq_tb, seq_reset | 6, 3, 6, 1, 1 | 36 s or less | 30 min |
+| dc_levels_1v, dc_levels_250m (transistors, then the block decks and the model) | 3 each | 13.8 to 14.4 min | 60 min |
+| trim | 1 | 7.3 min | 40 min |
+| seq_flow | 1 | 5.8 min | 30 min |
+| linearity | 61 | 0.9 to 1.7 min | 8 min |
+| power | 1 | 1.0 min | 10 min |
+| dynamic, phase_gen_timing, comparator_char | 1, 3, 3 | 1.2 min or less | 8 min, 30 min |
+| ota_loop, settling, noise, seq_tb, seq_reset | 6, 3, 6, 1, 1 | 18 s or less | 30 min |
+
+The project tests, which include a transistor run of the synthesised sequencer against its RTL (28 minutes), ran beside the sign-off and took 31.7 minutes, the longest lane of the run.
 
 ## Set up and run
 
@@ -61,12 +70,12 @@ make convert VIN=0.9 RANGE=1v CORNER=tt
 make test
 ```
 
-`make convert` runs two conversions from reset with every column at `VIN` and reports the second, valid one, with the OTA and the network extracted. `RANGE` is `1v` or `250m` and `CORNER` is `tt`, `ss` or `ff`. It takes five to eight minutes. Other targets:
+`make convert` runs two conversions from reset with every column at `VIN` and reports the second, valid one, with the OTA and the network extracted. `VIN` is a number of volts from 0 to 1.98, `RANGE` is `1v` or `250m` and `CORNER` is `tt`, `ss` or `ff`, and each is checked before anything runs. It takes three to eight minutes. Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make bench-NAME CORNER=ss` | one bench of the sign-off at one corner, on the schematics |
-| `make deck-NAME CORNER=ss` | a plain deck alone, with the drawn blocks extracted: `dc_levels_1v_deck`, `dc_levels_250m_deck`, and the model's block decks `residue` and `decision_levels` |
+| `make deck-NAME CORNER=ss` | a plain deck alone, with the drawn blocks extracted: `dc_levels_1v_deck`, `dc_levels_250m_deck`, the model's block decks `residue` and `decision_levels`, and `power_sequencer`, the sequencer's gates at transistor level over two conversions (about 40 minutes) |
 | `make crossed` | each block's shortest bench and the linearity bench at seven crossed corners (results in `doc/design_notes.rst`) |
 | `make signoff` | the whole sign-off, `signoff run signoff/pudcyc.toml`, about an hour on 8 cores |
 | `make plots RUN=build/signoff/pudcyc` | the layout pictures and the datasheet's curves from a sign-off run's folders |
@@ -79,8 +88,9 @@ make test
 | Tool | Used for |
 |---|---|
 | ngspice 45 with its Icarus bridge (d_cosim) | every analog bench |
-| Icarus Verilog 13 | the sequencer inside the benches, its self-checking bench and its reset test |
+| Icarus Verilog 13 | the sequencer inside the benches, its self-checking bench, its reset test and the gate activity of the power bench |
 | Yosys with read_slang | the synthesised sequencer of the power bench |
+| OpenSTA (`sta`) | the sequencer's power from its gate activity and the kit's typical Liberty |
 | OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the sequencer's layout and its slack at the slow and fast corners |
 | sky130A kit in `$PDK_ROOT` | device models, device generators, standard cells and their Liberty |
 | Magic and netgen | the layouts of the OTA and the network, their extraction and LVS (through `signoff`) |
