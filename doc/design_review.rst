@@ -427,9 +427,9 @@ independent models of its arithmetic and its run times.
        simulates the sequencer's transistors (row 17), so it takes a minute
        wherever it starts. The longest runs, the DC-level decks, are named
        by the first locked rows and start first.
-     - The clean-clone CI run of commit e313e9b: 34 minutes on 8 cores,
-       DC-level runs 13.8 to 14.4 minutes starting at once, linearity runs
-       0.9 to 1.7 minutes, power 1.0 minute, trim 7.3 minutes.
+     - The clean-clone CI run of commit e974364: 31 minutes on 8 cores,
+       DC-level runs 9.8 to 10.9 minutes starting at once, linearity runs
+       0.9 to 1.7 minutes, power 1.0 minute, trim 8.2 minutes.
    * - 28
      - ``make convert VIN=abc`` ran into a fatal ngspice error.
      - minor

@@ -10,7 +10,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: block diagram, pins, opera
 
 ## Results
 
-`.ci/run` on a clean clone of commit e313e9b (2026-12-20, empty HOME, 8 cores) took 34 minutes and ended with `SIGNOFF PASS pudcyc`, `SIGNOFF PASS ota` and `SIGNOFF PASS sc_network`, with all three planted faults of the converter and the network's layout fault caught. Every figure below comes from that run. Transistor figures have the OTA and the switched-capacitor network extracted from their layouts and the other blocks as schematics, and model figures use the block parameters of each corner and mismatch sample. The corners are tt (1.80 V, 27 °C), ss (1.62 V, −20 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). Noise and phase margin also run each corner at −20 °C and 85 °C, and the model's rows cover 20 fixed-seed mismatch samples at each corner. The datasheet has every row.
+`.ci/run` on a clean clone of commit e974364 (2026-12-20, empty HOME, 8 cores) took 31 minutes and ended with `SIGNOFF PASS pudcyc`, `SIGNOFF PASS ota` and `SIGNOFF PASS sc_network`, with all three planted faults of the converter and the network's layout fault caught. Every figure below comes from that run. Transistor figures have the OTA and the switched-capacitor network extracted from their layouts and the other blocks as schematics, and model figures use the block parameters of each corner and mismatch sample. The corners are tt (1.80 V, 27 °C), ss (1.62 V, −20 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). Noise and phase margin also run each corner at −20 °C and 85 °C, and the model's rows cover 20 fixed-seed mismatch samples at each corner. The datasheet has every row.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -50,15 +50,15 @@ Each long bench's run time in that run, with every core busy, and the time-out t
 
 | Bench | Runs | Time of one run | Time-out |
 |---|---|---|---|
-| dc_levels_1v, dc_levels_250m (transistors, then the block decks and the model) | 3 each | 13.8 to 14.4 min | 60 min |
-| trim | 1 | 7.3 min | 40 min |
-| seq_flow | 1 | 5.8 min | 30 min |
+| dc_levels_1v, dc_levels_250m (transistors, then the block decks and the model) | 3 each | 9.8 to 10.9 min | 60 min |
+| trim | 1 | 8.2 min | 40 min |
+| seq_flow | 1 | 5.7 min | 30 min |
 | linearity | 61 | 0.9 to 1.7 min | 8 min |
 | power | 1 | 1.0 min | 10 min |
-| dynamic, phase_gen_timing, comparator_char | 1, 3, 3 | 1.2 min or less | 8 min, 30 min |
-| ota_loop, settling, noise, seq_tb, seq_reset | 6, 3, 6, 1, 1 | 18 s or less | 30 min |
+| dynamic, phase_gen_timing, comparator_char | 1, 3, 3 | 1.3 min or less | 8 min, 30 min |
+| ota_loop, settling, noise, seq_tb, seq_reset | 6, 3, 6, 1, 1 | 21 s or less | 30 min |
 
-The project tests, which include a transistor run of the synthesised sequencer against its RTL (28 minutes), ran beside the sign-off and took 31.7 minutes, the longest lane of the run.
+The project tests, which include a transistor run of the synthesised sequencer against its RTL (about 25 minutes), ran beside the sign-off and took 28.6 minutes. The converter's sign-off ended 29.3 minutes after the start with the trim deck, and its planted faults took 79 s more.
 
 ## Set up and run
 
