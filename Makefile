@@ -15,7 +15,7 @@ BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_
             linearity dynamic trim seq_tb seq_reset seq_flow
 DECKS    := dc_levels_1v_deck dc_levels_250m_deck residue decision_levels power_sequencer
 
-.PHONY: all rtl netlist layout plots convert check-vin crossed test signoff pending clean $(addprefix bench-,$(BENCHES)) \
+.PHONY: all rtl netlist layout plots convert check-vin crossed mim-check test signoff pending clean $(addprefix bench-,$(BENCHES)) \
         $(addprefix deck-,$(DECKS))
 
 all: rtl netlist layout
@@ -72,6 +72,17 @@ CROSSED := ss_hot,ff_cold,ff_low_supply,ss_low_rc,ff_high_rc,sf,fs
 
 crossed: all
 	signoff sim benches/crossed.toml ota_loop settling phase_gen_timing comparator_char linearity --corner $(CROSSED) --samples 0 --out build/crossed
+
+# the OTA's loops at ff, 85 C with the MIM plates' coupling, which Magic
+# counts besides each device, taken out of the extracted netlists
+MIM_CELLS := ota sc_network
+
+mim-check: all
+	for cell in $(MIM_CELLS); do \
+	    signoff extract signoff/$$cell.toml $$cell && \
+	    $(PYTHON) scripts/mim_uncount.py build/extracted/$$cell.spice build/mim/$$cell.spice || exit 1; \
+	done
+	signoff sim benches/mim_uncounted.toml ota_follower ota_loop --corner ff --out build/mim/sim
 
 # one bench at one corner, on the schematic
 $(addprefix bench-,$(BENCHES)): bench-%: all

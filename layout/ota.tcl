@@ -14,7 +14,7 @@ set tail_w 33.6; set tail_l 2;   set tail_nf 8   ;# X5, fingers near the diode's
 set sink_w 60;   set sink_l 2;   set sink_nf 12  ;# X7, row no wider than the pair
 set rz_w 1.41;   set rz_l 30                     ;# Xrz
 set rb_w 0.69;   set rb_l 20                     ;# Xrb
-set cc_w 24;     set cc_l 24                     ;# Xcc
+set cc_w 25;     set cc_l 25                     ;# Xcc
 
 # Spacing of device rings and channel trunks
 set row_gap 1.5
