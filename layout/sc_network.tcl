@@ -25,25 +25,28 @@ set shunt_p  {w 2 l 0.35}
 set driver_n {w 1 l 0.15}
 set driver_p {w 2 l 0.15}
 
-# Core of the array: row 2 and row 1, left to right; d is an inner dummy.
-# C1 and C2 form the cross-coupled quad at the centre.
+# Array core, rows 2 and 1 from the left
+# C1 and C2 form the cross-coupled quad at the centre, and d is an inner dummy.
 set core_top    {ca c3 c1 c2 d ca}
 set core_bottom {ca d c2 c1 c3 ca}
 array set top_net    {c1 t1 c2 t2 ca ta c3 t3 d vssa}
 array set bottom_net {c1 b1 c2 b2 ca ba c3 y d vssa}
 
-# Switch banks: cell, enable, a net, b net. The top bank holds every switch
-# on a top plate, the bottom bank every switch on a bottom plate.
+# Switch banks
+# Each entry gives the cell, the enable and the a and b nets. The top bank
+# holds every switch on a top plate, the bottom bank every switch on a
+# bottom plate.
 set top_bank {
     {tee srst x y vmid}
     {tgtop sam tam vmid} {tgtop s3m t3m vmid} {tgtop s1m t1m vmid} {tg s1x t1 x}
     {tg s2x t2 x} {tgtop s2m t2m vmid} {tg s3x t3 x} {tg sax ta x}
 }
 
-# Series resistors between the top plates and their VMID switches, top row
-# first: inner net, top plate, side of the switch on which the body lies,
-# strip length. Two strips in series make the schematic's length, 126 um for
-# the single units and 63 um for CA, which has twice their capacitance.
+# Sampling resistors, top row first
+# Each entry gives the inner net, the top plate, the side of the switch on
+# which the body lies and the strip length. Two strips in series make the
+# schematic's length, 126 um for the single units and 63 um for CA, which
+# has twice their capacitance.
 set resistors {
     {tam ta right 31.5} {t3m t3 right 63} {t1m t1 right 63} {t2m t2 left 63}
 }
@@ -53,8 +56,8 @@ set bottom_bank {
     {tg s2y b2 y} {tg s2z b2 vmid} {tg saz ba vmid} {tg s2p b2 vrefp}
     {tg s2n b2 vrefn}
 }
-# Bank positions keep the switch terminals off the channel wires; the clash
-# check below stops the script if they meet
+# Place banks clear of the channel wires
+# The clash check below stops the script if a switch terminal meets one.
 set top_bank_x    24.3
 set bottom_bank_x 12.5
 
@@ -176,8 +179,9 @@ proc inverter {x} {
     strip_jog $x 1 [expr {$yn+$wn/2.0-0.155}] [expr {$yp-$wp/2.0+0.18}]
 }
 
-# pass pair between a (left strips) and b (right strips); returns the
-# heights of the a and b contacts on the NMOS strips
+# Draw a pass pair
+# The a side takes the left strips and the b side the right ones. The
+# procedure returns the heights of the a and b contacts on the NMOS strips.
 proc pass_pair {x kind nsize psize n_gate_level p_gate_level} {
     set yn [nmos sc_network_${kind}_n $x $nsize]
     set yp [pmos sc_network_${kind}_p $x $psize]
@@ -292,7 +296,8 @@ drop [expr {$c4+0.22}] $yb2 [expr {$c4+1.3}]
 strip_contact [expr {$c5+0.22}] $yb3
 drop [expr {$c5+0.22}] $yb3 [expr {$c5+1.3}]
 
-# mid node: pass b, pass a and the shunt, which reaches it on metal2
+# Join the mid node
+# The shunt reaches it on metal2.
 set xm [expr {($c3+$c4)/2.0}]
 strip_contact [expr {$c3+0.22}] $yb1
 strip_contact [expr {$c4-0.22}] $ya2
@@ -309,7 +314,8 @@ save sc_network_tee
 device_cell sc_network_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size] {}
 device_cell sc_network_unit_c1 sky130_fd_pr__cap_mim_m3_1 [list w $c1_size l $c1_size] {}
 
-# Resistors: two strips in one guard ring, joined at one end in the top cell
+# Draw resistor pairs
+# Two strips share one guard ring and are joined at one end in the top cell.
 foreach length [lsort -unique [lmap entry $resistors {lindex $entry 3}]] {
     device_cell sc_network_res_[string map {. p} $length] sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $length nx 2] {guard 1}
 }
@@ -351,7 +357,8 @@ foreach x [list $ring_left $ring_right] {
     rect metal5 [expr {$x-0.8}] [expr {$ring_bottom-0.8}] [expr {$x+0.8}] [expr {$ring_top+0.8}]
 }
 
-# Band geometry; 5.71 is half the height of a unit's bottom plate
+# Set band geometry
+# 5.71 is half the height of a unit's bottom plate.
 set array_top    [expr {($rows-1)*$pitch_y + 5.71}]
 set array_bottom -5.71
 set top_band_y   [expr {$array_top + 1.8}]
@@ -382,17 +389,20 @@ foreach net $bottom_buses {
 set top_bank_y    [expr {$top_bus([lindex $top_buses end]) + $bus_pitch + 0.8}]
 set bottom_bank_y [expr {$bottom_band_y - [llength $bottom_buses]*$bus_pitch - 0.8}]
 
-# Every point that joins a bus, for the bus extents: band net x
+# Collect bus taps as band, net and x
 set taps {}
 
-# metal3 verticals in the bands, checked for clashes: band net x y0 y1
+# Collect metal3 verticals as band, net, x, y0 and y1
 set verticals {}
 
-# Route every core unit out through the channel on its right: top plates
-# up on metal4, bottom plates down on metal3. Row 1 top plates pass row 2,
-# and row 2 bottom plates pass row 1, on the far side of the channel. In the
-# quad a top-plate wire of C1 then passes a bottom plate of C2 exactly as
-# one of C2 passes C1, so the two couplings cancel in C2/C1.
+# Route the core units out
+# Each unit leaves through the channel on its right, top plates up on
+# metal4 and bottom plates down on metal3. Row 1 top plates pass row 2, and
+# row 2 bottom plates pass row 1, on the far side of the channel. In the
+# quad a top-plate wire of C1 passes a bottom plate of C2 as one of C2
+# passes C1, but the two runs are not of equal length. Extracted, t1 couples
+# 1.61 fF to b2 and t2 couples 1.42 fF to b1, which adds about 0.03 % to
+# C2/C1.
 set j 1
 foreach upper $core_top lower $core_bottom {
     set x  [expr {$j*$pitch_x}]
