@@ -13,7 +13,7 @@ RANGE    ?= 1v
 
 BENCHES  := dc_levels_1v dc_levels_250m ota_loop settling noise power phase_gen_timing comparator_char \
             linearity dynamic trim seq_tb seq_reset seq_flow
-DECKS    := dc_levels_1v_deck dc_levels_250m_deck residue decision_levels power_sequencer
+DECKS    := dc_levels_1v_deck dc_levels_250m_deck residue decision_levels hold_trace power_sequencer
 
 .PHONY: all rtl netlist layout plots convert check-vin crossed mim-check test signoff pending clean $(addprefix bench-,$(BENCHES)) \
         $(addprefix deck-,$(DECKS))

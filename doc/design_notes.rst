@@ -335,3 +335,27 @@ grew to 39 bits, and ngspice then hung in an endless loop at the first
 step. The Icarus side of ``d_cosim`` carries at most 32 bits a port, so the
 wrapper now has two output vectors, ``out_vec`` (25 bits, as before) and
 ``level_vec`` (14 bits), whose nodes follow each other in the harness.
+
+Double-counted MIM plate capacitance
+------------------------------------
+
+Magic's sky130A rules extract the coupling of a MIM's metal4 top-plate
+wiring to its metal3 bottom plate besides the ``cap_mim_m3_1`` device,
+whose model already holds the capacitance between the plates. A lone
+11.02 µm unit drawn by the kit's generator extracts 11.41 fF between its
+plates, about 4.6 % of the device, and the same plates drawn without the
+MIM layers extract the same coupling. Ratios of equal units are not
+affected, but a lone capacitor is overstated, and the OTA's 24 µm Miller
+capacitor carried 51.1 fF of it.
+
+``make mim-check`` extracts the OTA and the network, takes each MIM's
+lone-unit coupling out of the extracted netlists with
+``scripts/mim_uncount.py`` and runs ``ota_follower`` and ``ota_loop`` at ff,
+85 °C. With the 24 µm capacitor the follower read 60.6° (extracted, without
+the double count), against 62.6° in the sign-off's netlist. A nulling
+resistor of 8.6 kΩ in place of 7.2 kΩ lifted the follower to 64.1° at ff
+but dropped it to 45.5° at ss, −20 °C, so the resistor was kept. The Miller capacitor is now drawn 25 µm square (1.27 pF), and
+``make mim-check`` at commit a972964 reads 63.9° for the follower and
+69.6° for the worst loop of ``ota_loop`` without the double count. The
+OTA's own sign-off reads 65.9° with Magic's netlist, and the settling row
+at ss moved from 0.014 to 0.018 LSB.

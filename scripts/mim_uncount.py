@@ -17,28 +17,21 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 # One unit drawn by the kit's generator, its plates labelled, extracted as
 # signoff extracts a block
 LONE_UNIT = """drc off
+proc centre {layer} {
+    select clear
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    return [list [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2}] [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2}]]
+}
 load lone
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w %(w)s l %(l)s}]
-select top cell
-set bbox [box values]
-set x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
-set y [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
-select clear
-select area mimcc
-set plate [select bbox]
-select clear
-set px [expr {([lindex $plate 0] + [lindex $plate 2]) / 2}]
-set py [expr {([lindex $plate 1] + [lindex $plate 3]) / 2}]
-box values $px $py $px $py
+lassign [centre mimcc] x y
+box values $x $y $x $y
 label top c 0 metal4
-select clear
-select area via3
-set strap [select bbox]
-select clear
-set sx [expr {([lindex $strap 0] + [lindex $strap 2]) / 2}]
-set sy [expr {([lindex $strap 1] + [lindex $strap 3]) / 2}]
-box values $sx $sy $sx $sy
+lassign [centre via3] x y
+box values $x $y $x $y
 label bottom c 0 metal3
 select top cell
 port makeall
