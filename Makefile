@@ -40,7 +40,7 @@ $(BUILD)/sequencer_hd.spice: $(BUILD)/sequencer_hd.json scripts/seq_netlist.py
 # drawn blocks, written to build/layout by each block's Magic script
 layout: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
