@@ -359,3 +359,55 @@ but dropped it to 45.5° at ss, −20 °C, so the resistor was kept. The Miller 
 69.6° for the worst loop of ``ota_loop`` without the double count. The
 OTA's own sign-off reads 65.9° with Magic's netlist, and the settling row
 at ss moved from 0.014 to 0.018 LSB.
+
+Step at the hold edge
+---------------------
+
+Each residue moves by a few millivolts between the end of its amplify phase
+and the hold that follows, and the move depends on the residue and on the
+digit. ``make deck-hold_trace`` converts two chains of the residue deck and
+reads x and y after every enable edge around six hold edges. x sits within
+0.2 mV of its virtual ground until the middle edge at the end of φ2, where
+``s1x`` and ``s2x`` open, and 0.5 ns later it floats 3.9 to 8.8 mV below
+VMID. The later edges (the reference switch, ``s1m`` and ``s2m``) move the
+floating x by 0.1 to 1.0 mV more, and ``s3x`` then hands that charge to C3,
+which moves y by 2.4 to 5.8 mV. The middle edge therefore makes most of the
+step, and its dependence on the residue and on the digit is already in the
+charge that it leaves on x. The likely cause is that the channel charge of
+``s1x`` and ``s2x`` splits between x and the top plates of C1 and C2 by the
+impedance behind each plate, which is y behind C1 and the reference switch
+in use behind C2, so that the split follows the residue and the digit.
+
+A fit of the six steps as offset, residue and digit terms gives the step's
+share of the doubling error and of the reference gain β (schematic phase
+generator, OTA and network extracted, commit 93adf37):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Per volt of residue (mV)
+     - ε share (%)
+     - β share (%)
+   * - ss
+     - 2.65
+     - −0.63
+     - −0.063
+     - +0.019
+   * - tt
+     - 3.94
+     - −1.06
+     - −0.106
+     - +0.083
+   * - ff
+     - 5.15
+     - −1.51
+     - −0.151
+     - +0.153
+
+The hold step is part of every held residue, so the residue deck's ε and β
+already include it, and so do the model's DNL and INL rows. Its share is of
+the size of the 0.1 % by which ε moved when the residue deck's enables first
+came from the phase generator instead of ideal sources, which points to the
+edges of the phase generator as the mechanism of that move.
