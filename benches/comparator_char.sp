@@ -7,6 +7,7 @@ pudcyc comparator and reference ladder characterisation
 .param overdrive=1m
 .param level_hi=0.925
 .param level_lo=0.675
+.param nudge=5u
 .csparam vdd={vdd}
 
 * supplies and references
@@ -27,7 +28,9 @@ xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 * residue at y
 * Each level is set at the start of phi2 and holds through the next strobe.
 * The strobes at 1, 2, 4 and 5 us toggle an output with 1 mV of overdrive, and
-* those at 7 and 9 us do the same right after y has moved by 0.675 V.
+* those at 7 and 9 us do the same right after y has moved by 0.675 V. The
+* strobes from 10 to 15 us put y on one tap and then 5 uV above and below it,
+* first the upper tap, then the lower one.
 vy y_s 0 pwl(
 + 0 {level_hi-overdrive}
 + 0.50u {level_hi-overdrive} 0.52u {level_hi+overdrive}
@@ -38,7 +41,13 @@ vy y_s 0 pwl(
 + 5.50u {level_lo+overdrive} 5.52u 0.25
 + 6.50u 0.25 6.52u {level_hi+overdrive}
 + 7.50u {level_hi+overdrive} 7.52u 1.35
-+ 8.50u 1.35 8.52u {level_lo-overdrive} )
++ 8.50u 1.35 8.52u {level_lo-overdrive}
++ 9.50u {level_lo-overdrive} 9.52u {level_hi}
++ 10.50u {level_hi} 10.52u {level_hi+nudge}
++ 11.50u {level_hi+nudge} 11.52u {level_hi-nudge}
++ 12.50u {level_hi-nudge} 12.52u {level_lo}
++ 13.50u {level_lo} 13.52u {level_lo+nudge}
++ 14.50u {level_lo+nudge} 14.52u {level_lo-nudge} )
 ry y_s y 2k
 cy y 0 0.5p
 
@@ -54,7 +63,9 @@ clo cmp_lo 0 5f
 
 .control
 set num_threads=1
-save y vthp vthn strobe cmp_hi cmp_lo vsense_hi#branch vsense_lo#branch vrefp_s#branch
+save y vthp vthn strobe cmp_hi cmp_lo vsense_hi#branch vsense_lo#branch vrefp_s#branch vdda
+save xcmphi.dec_p xcmphi.dec_n xcmplo.dec_p xcmplo.dec_n
+save xcmphi.drive_p xcmphi.drive_n xcmplo.drive_p xcmplo.drive_n
 
 * take the ladder levels at DC
 echo "operating point"
@@ -68,11 +79,11 @@ set ladder_text = "$&ladder_current_ua"
 
 * centre y on the taps as they are
 * The 50 ps step limit matters: with 1 ns steps the latch settled the wrong way.
-echo "transient, ten strobes"
+echo "transient, sixteen strobes"
 alterparam level_hi = $&vthp_dc
 alterparam level_lo = $&vthn_dc
 reset
-tran 10p 9.5u 0 50p
+tran 10p 15.5u 0 50p
 let vthp_dc = $vthp_text
 let vthn_dc = $vthn_text
 
@@ -137,6 +148,41 @@ while k < 10
   let k = k + 1
 end
 
+* check that each output holds a clean level from 30 ns after every strobe
+* to the strobe's fall, a window that holds the sequencer's sampling edge,
+* and find the last time after the strobe that an output sits between levels
+let output_glitches = 0
+let output_settle = 0
+let unclean_hi = (v(cmp_hi) gt 0.1*vdd) and (v(cmp_hi) lt 0.9*vdd)
+let unclean_lo = (v(cmp_lo) gt 0.1*vdd) and (v(cmp_lo) lt 0.9*vdd)
+let k = 0
+while k < 16
+  let t_rise = k*1u + 125n
+  let t_from = t_rise + 30n
+  let t_to = t_rise + 250n
+  meas tran hi_low max v(cmp_hi) from=$&t_from to=$&t_to
+  meas tran hi_high min v(cmp_hi) from=$&t_from to=$&t_to
+  meas tran lo_low max v(cmp_lo) from=$&t_from to=$&t_to
+  meas tran lo_high min v(cmp_lo) from=$&t_from to=$&t_to
+  let hi_clean = (hi_low lt 0.1*vdd) or (hi_high gt 0.9*vdd)
+  let lo_clean = (lo_low lt 0.1*vdd) or (lo_high gt 0.9*vdd)
+  let output_glitches = output_glitches + (1 - hi_clean) + (1 - lo_clean)
+  let window = (time ge t_rise) and (time le t_to)
+  let last = vecmax(time*window*(unclean_hi or unclean_lo))
+  let output_settle = max(output_settle, (last gt 0)*(last - t_rise))
+  let k = k + 1
+end
+let output_settle_ns = output_settle*1e9
+
+* time with both set-reset inputs low, and the decision nodes' rise above vdda
+let both_hi = (v(xcmphi.drive_p) lt half) and (v(xcmphi.drive_n) lt half)
+let both_lo = (v(xcmplo.drive_p) lt half) and (v(xcmplo.drive_n) lt half)
+let overlap = integ(both_hi + both_lo)
+let set_reset_overlap_ns = overlap[length(overlap) - 1]*1e9
+let rise_hi = max(v(xcmphi.dec_p), v(xcmphi.dec_n)) - v(vdda)
+let rise_lo = max(v(xcmplo.dec_p), v(xcmplo.dec_n)) - v(vdda)
+let decision_overshoot_mv = max(vecmax(rise_hi), vecmax(rise_lo))*1e3
+
 * average supply current of each comparator, over whole periods and while idle
 meas tran current_hi avg i(vsense_hi) from=1u to=9u
 meas tran current_lo avg i(vsense_lo) from=1u to=9u
@@ -163,6 +209,10 @@ echo "vthn = $vthn_text"
 echo "ladder_current_ua = $ladder_text"
 echo "comparator_current_ua = $&comparator_current_ua"
 echo "preamp_current_ua = $&preamp_current_ua"
+echo "output_glitches = $&output_glitches"
+echo "output_settle_ns = $&output_settle_ns"
+echo "set_reset_overlap_ns = $&set_reset_overlap_ns"
+echo "decision_overshoot_mv = $&decision_overshoot_mv"
 .endc
 
 .end
