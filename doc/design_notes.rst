@@ -411,3 +411,50 @@ already include it, and so do the model's DNL and INL rows. Its share is of
 the size of the 0.1 % by which ε moved when the residue deck's enables first
 came from the phase generator instead of ideal sources, which points to the
 edges of the phase generator as the mechanism of that move.
+
+Comparator near zero overdrive
+------------------------------
+
+With the cross-coupled pair at l = 1 µm the StrongARM latch sat with both
+decision nodes near 0.6 V, where its NMOS barely conduct, and a few µV at
+the input took 23 to 33 ns to resolve at ss. Both inputs of the NAND
+set-reset latch were low for that whole time, its forbidden state. The pair
+is now at minimum length, which resolves the same inputs in about 3 ns, and
+each side's drive gate sets the latch only while the other decision node is
+still high, so the two latch inputs are never low together.
+``comparator_char`` strobes 0 and ±5 µV at both taps and holds the outputs
+clean from 30 ns after each strobe to its fall, and the time both latch
+inputs spend low at zero. The first circuit gave 53 to 129 ns of that
+overlap in the same bench at ss, although its outputs had settled by 30 ns
+in that run, so the overlap row, not the glitch row, is the one that finds
+the old circuit every time.
+
+Comparator overshoot
+--------------------
+
+As the strobe fell, the losing decision node and the inner nodes rose fast
+and coupled through the gate area of the l = 1 µm pair into the held node,
+which only a minimum reset device clamped, so it reached 0.25 V above vdda.
+The minimum-length pair and 1 µm reset devices on the decision nodes bring
+it to 42 mV on the schematic and 68 to 76 mV extracted.
+
+Imbalance of the drawn latch
+----------------------------
+
+The first drawn comparator decided one way whatever its input, because its
+decision nodes carried 15.9 fF and 17.9 fF of wiring, and with this latch
+1 fF on one node moves the threshold by about 1 mV at the input. Every
+mirrored pair of nets is now drawn as mirror images: the two nets of a pair
+share a track height, each decision node has a spine on each side joined
+by a metal4 bridge, and the ring taps sit on the outer sides. The two
+nodes now differ by 0.07 fF. The tail drawn as two 3 µm fingers gave 15 %
+less preamp current, because the narrow fingers fall in another model bin,
+so it is one 6 µm finger as in the schematic.
+
+Mirror placement of the ladder's capacitors
+-------------------------------------------
+
+The first ladder layout put the mirrored decoupling capacitor 16.05 µm too
+low, because Magic's ``sideways`` moves the instance as well as flipping
+it. The script now measures the flipped instance and moves it onto the
+mirror image of the other one.
