@@ -458,3 +458,25 @@ The first ladder layout put the mirrored decoupling capacitor 16.05 µm too
 low, because Magic's ``sideways`` moves the instance as well as flipping
 it. The script now measures the flipped instance and moves it onto the
 mirror image of the other one.
+
+Delay cell of the drawn phase generator
+---------------------------------------
+
+The first delay cell, a 1 µm long inverter into a MOS load, was 2.2 to 2.3
+times slower at ss than at ff, −20 °C, because its long channels make the
+current depend steeply on the supply and the threshold. Its close delay at
+ss was already 14.9 ns against 15, so the cells could not be lengthened for
+the ff margins. The cell now has a minimum-length inverter, a 1 µm charging
+PMOS and most of its load on the PMOS side, which brings the ratio of the
+slow edge to about 1.5. A 0.42 µm charging PMOS gave 2.2 to 2.4, and a
+0.42 µm discharging NMOS added 2 ns to the close delay at ss in the
+acquisition, where a middle copy closes the first switch. The extracted gap
+came out about 0.6 ns longer than the schematic's, so the final sizes were
+set on the extracted layout.
+
+A rebuild of the phase generator from the kit's standard cells, with
+inverter gates as the delays' loads, met its timing rows but extracted to
+about 1,400 transistors against 232, and made the model's residue deck 5.6
+times slower (356 s against 63 s at tt), which the converter's CI cannot
+afford. The drawn block keeps the hand-sized gates, and the residue deck
+with it extracted takes 1.19 times as long as with its schematic.
