@@ -436,3 +436,81 @@ independent models of its arithmetic and its run times.
      - ``make convert`` checks that VIN is a number of volts from 0 to 1.98
        before anything is built or simulated.
      - ``tests/test_convert_input.py``.
+
+Review of the drawn OTA and network
+-----------------------------------
+
+The converter with the OTA and the network drawn and the other blocks as
+schematics was reviewed against its sign-off logs and by small runs of its
+own. Each finding below gives the case that failed, its severity, the fix
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Magic's extraction counts the coupling between a MIM's plates besides
+       the device, 11.41 fF on a lone 11.02 µm unit (4.6 %), and 51 fF of
+       the OTA's 24 µm Miller capacitor. Without it the follower margin at
+       ff, 85 °C was 60.6°.
+     - moderate
+     - The Miller capacitor is drawn 25 µm square. A longer nulling
+       resistor was tried first and lost the margin at ss, −20 °C.
+     - ``make mim-check`` takes each MIM's lone-unit coupling out of the
+       extracted OTA and network and runs ``ota_follower`` and ``ota_loop``
+       at ff, 85 °C: 63.9° and 69.6° at commit a972964.
+       ``tests/test_mim_uncount.py`` covers the removal, with a lone unit
+       extracted by Magic.
+   * - 30
+     - PHASE_GEN_TIMING_ROW
+     - moderate
+     - PHASE_GEN_TIMING_FIX
+     - PHASE_GEN_TIMING_COVER
+   * - 31
+     - At a few µV of overdrive the StrongARM latch took up to 33 ns to
+       decide, with both inputs of its set-reset latch low together, and
+       its decision nodes rose 0.25 V above vdda as the strobe fell. No
+       bench strobed an overdrive between 0 and 0.1 mV.
+     - minor
+     - Minimum-length cross-coupled pair, 1 µm reset devices on the
+       decision nodes, and drive gates that set the latch only while the
+       other decision node is high.
+     - ``comparator_char`` strobes 0 and ±5 µV at both taps, and the rows
+       ``comparator_glitches``, ``comparator_set_reset_overlap`` and
+       ``comparator_overshoot`` hold the outputs, the latch inputs and the
+       overshoot at every corner, extracted.
+       ``tests/test_comparator_char_measure.py`` plants a glitch, an overlap
+       and an overshoot in a known-answer case.
+   * - 32
+     - ε moved by about 0.1 % when the residue deck's enables first came
+       from the phase generator, and the mechanism was not traced.
+     - moderate
+     - Traced to the middle edge at the end of φ2: ``s1x`` and ``s2x`` leave
+       4 to 9 mV on the floating x, which ``s3x`` hands to C3 as a step of
+       2.4 to 5.8 mV on y that depends on the residue and the digit. The
+       step carries −0.06 % to −0.15 % of ε and up to +0.15 % of β, which
+       the residue deck and the model already include.
+     - ``make deck-hold_trace`` and the design note on the step at the hold
+       edge.
+   * - 33
+     - ``layout/sc_network.tcl`` said that the couplings t1 to b2 and t2 to
+       b1 cancel, but they extract at 1.61 fF and 1.42 fF, which adds
+       +0.03 % to C2/C1.
+     - minor
+     - The comment gives the extracted couplings. The network is redrawn
+       for the stick, where the two runs can be made equal.
+     - ``sc_network_caps`` holds C2/C1 within ±0.1 % of the drawn +0.18 %.
+   * - 34
+     - Stale comments: the OTA's slew and zero, the comparator's preamp
+       level, and step comments in the network's script that chained facts
+       with colons and semicolons.
+     - minor
+     - The comments give the present values or no number, and the step
+       comments are short labels.
+     - Reading the files.
