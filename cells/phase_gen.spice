@@ -47,11 +47,13 @@ xi2 ab y vdda vssa pg_inv
 * delay cell: a minimum-length inverter into a MOS load, then a sharpening
 * inverter. The slow edge is the PMOS charging m, which sets the spacing of
 * the copies and the gap between the phases.
-.subckt pg_dly a y vdda vssa wc=4.8
-* minimum length: a long channel made the delay 2.3 times longer at ss than at
-* ff, -20 C, and the ph2 edge to first switch closed grew past 15 ns at ss
-xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1 um, since a 0.42 um PMOS slows much more at ss than a wider one
+.subckt pg_dly a y vdda vssa wc=4.2
+* 1 um so that a copy closes its switches well before the next copy would
+* open them; at 0.42 um it added 2 ns to the close delay at ss
+xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Minimum length, since a 1 um channel made the delay 2.3 times longer at ss
+* than at ff, -20 C, and 1 um wide, since a 0.42 um PMOS slows much more at
+* ss than a wider one.
 xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Most of the load is on the PMOS side, which cut the ss to ff ratio of the
 * slow edge to about 1.5.
@@ -74,18 +76,19 @@ xirlow rlow rlowb vdda vssa pg_inv
 xnor1 ph2 g2 n1 vdda vssa pg_nor2
 xb1e n1 p1e vdda vssa pg_buf
 xd1m p1e p1m vdda vssa pg_dly
-xd1l p1m p1l vdda vssa pg_dly
+* late copies: their output gates add to the step, so a smaller load is enough
+xd1l p1m p1l vdda vssa pg_dly wc=3.4
 * gap cells, longer than the copies, for a gap of at least 3.5 ns at ff, -20 C
-xg1a p1l g1a vdda vssa pg_dly wc=6.5
-xg1b g1a g1 vdda vssa pg_dly wc=6.5
+xg1a p1l g1a vdda vssa pg_dly wc=5.3
+xg1b g1a g1 vdda vssa pg_dly wc=5.3
 
 * phi2: early, middle, late
 xnor2 ph2b g1 n2 vdda vssa pg_nor2
 xb2e n2 p2e vdda vssa pg_buf
 xd2m p2e p2m vdda vssa pg_dly
-xd2l p2m p2l vdda vssa pg_dly
-xg2a p2l g2a vdda vssa pg_dly wc=6.5
-xg2b g2a g2 vdda vssa pg_dly wc=6.5
+xd2l p2m p2l vdda vssa pg_dly wc=3.4
+xg2a p2l g2a vdda vssa pg_dly wc=5.3
+xg2b g2a g2 vdda vssa pg_dly wc=5.3
 
 * phase inversions
 xip1e p1e p1eb vdda vssa pg_inv

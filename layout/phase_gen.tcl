@@ -59,12 +59,13 @@ set gate(nor2)  [list [list \
 # Delay cell: the load column's width is the cell's wc (the PMOS side)
 proc delay_gate {wc} {
     return [list [concat \
-        [list [list 0.15 0.15 0.42 1.0 a vssa m vdda m m]] \
+        [list [list 0.15 0.15 1.0 1.0 a vssa m vdda m m]] \
         [list [list 8 8 0.42 $wc m vssa vssa vdda vdda ""]] \
         [inverter_column m y]] {} {} {a y}]
 }
-set gate(dly)   [delay_gate 4.8]
-set gate(gap)   [delay_gate 6.5]
+set gate(dly)   [delay_gate 4.2]
+set gate(late)  [delay_gate 3.4]
+set gate(gap)   [delay_gate 5.3]
 
 # Rows from the top
 # Each instance gives its name, type and the nets of its pins in the order of
@@ -78,10 +79,10 @@ set rows {
         {xip2e inv {p2e p2eb}} {xodn nor2 {dp dn dnone}} {xidn inv {dnone dany}}
     }
     {
-        {xd1m dly {p1e p1m}} {xd1l dly {p1m p1l}} {xg1a gap {p1l g1a}} {xb1m buf {p1e s1m}}
+        {xd1m dly {p1e p1m}} {xd1l late {p1m p1l}} {xg1a gap {p1l g1a}} {xb1m buf {p1e s1m}}
     }
     {
-        {xg1b gap {g1a g1}} {xd2m dly {p2e p2m}} {xd2l dly {p2m p2l}} {xb1x buf {p2m s1x}}
+        {xg1b gap {g1a g1}} {xd2m dly {p2e p2m}} {xd2l late {p2m p2l}} {xb1x buf {p2m s1x}}
     }
     {
         {xg2a gap {p2l g2a}} {xg2b gap {g2a g2}} {xip2l inv {p2l p2lb}}
