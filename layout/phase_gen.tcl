@@ -105,11 +105,6 @@ set rows {
 set inputs  {ph2 acq1 acq2 rlow dp dn csel0 csel1 csel2 csel3}
 set enables {c0 c1 c2 c3 s1m s1x s1i s1y s2m s2x s2i s2y s2z s2p s2n sam sax sai saz s3m s3x srst}
 
-# Start from no saved device cells
-foreach old [glob -nocomplain pg_dev_*.mag phase_gen.mag] {
-    file delete $old
-}
-
 proc bbox_of {layers} {
     select top cell
     select clear
