@@ -5,7 +5,7 @@ CORNER   ?= tt
 BUILD    := build
 PYTHON   ?= python3
 
-LAYOUTS  := ota sc_network ref_ladder comparator
+LAYOUTS  := ota sc_network ref_ladder comparator phase_gen
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 VIN      ?= 0.8

@@ -1,6 +1,6 @@
 * pudcyc phase generator
 
-* gates, minimum length; outputs drive a local switch driver and 20 fF of wire
+* gates, minimum length; each enable drives a switch driver in the network
 .subckt pg_inv a y vdda vssa
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
