@@ -144,18 +144,6 @@ proc urect {layer x1 u1 x2 u2} {
     rect $layer $x1 [y_of $u1] $x2 [y_of $u2]
 }
 
-proc via1_at {x y} {
-    rect m2contact [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-}
-
-proc via2_at {x y} {
-    rect m3contact [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect metal2 [expr {$x-0.185}] [expr {$y-0.185}] [expr {$x+0.185}] [expr {$y+0.185}]
-    rect metal3 [expr {$x-0.2}] [expr {$y-0.31}] [expr {$x+0.2}] [expr {$y+0.31}]
-}
-
 # Place a device with its near diffusion edge at u_near, growing away from
 # its rail, with the gate contact on the channel side
 proc place_device {kind w l x u_near toward} {
@@ -280,8 +268,8 @@ proc draw_gate {type x height} {
         } else {
             set y [y_of [expr {$p_near - [lindex $column 3]/2.0}]]
         }
-        via1_at $xa $y
-        via1_at $xb $y
+        via1 $xa $y
+        via1 $xb $y
         rect metal2 $xa [expr {$y-0.13}] $xb [expr {$y+0.13}]
     }
 
@@ -481,10 +469,10 @@ for {set row 0} {$row < $row_count} {incr row} {
         rect metal2 [expr {[lindex $xs 0]-0.16}] [expr {$y-0.13}] [expr {[lindex $xs end]+0.16}] [expr {$y+0.13}]
         foreach x $xs {
             if {[info exists track($net)] && $x == $track($net)} {
-                via2_at $x $y
+                via2 $x $y
                 lappend track_ys($net) $y
             } else {
-                via1_at $x $y
+                via1 $x $y
             }
         }
     }
@@ -509,7 +497,7 @@ for {set rail 0} {$rail <= $row_count} {incr rail} {
     }
     rect locali $field_left [expr {$y-0.085}] $field_right [expr {$y+0.085}]
     rect viali [expr {$field_left+0.1}] [expr {$y-0.085}] [expr {$field_right-0.1}] [expr {$y+0.085}]
-    via1_at $strap $y
+    via1 $strap $y
 }
 foreach strap [list $vssa_strap $vdda_strap] {
     rect metal2 [expr {$strap-0.2}] [expr {$rail_y($row_count)-0.24}] [expr {$strap+0.2}] [expr {$rail_y(0)+0.24}]
