@@ -474,9 +474,12 @@ acquisition, where a middle copy closes the first switch. The extracted gap
 came out about 0.6 ns longer than the schematic's, so the final sizes were
 set on the extracted layout.
 
-A rebuild of the phase generator from the kit's standard cells, with
-inverter gates as the delays' loads, met its timing rows but extracted to
-about 1,400 transistors against 232, and made the model's residue deck 5.6
-times slower (356 s against 63 s at tt), which the converter's CI cannot
-afford. The drawn block keeps the hand-sized gates, and the residue deck
+A rebuild of the phase generator from the kit's standard cells, placed and
+routed by the stock flow, met its timing rows but extracted to about 1,400
+transistors against 232, and made the model's residue deck 5.6 times slower
+(356 s against 63 s at tt), which the converter's CI cannot afford. Its
+delays were inverters into the gates of 16-finger inverters, because the
+kit's delay cells slow by 2.3 to 2.6 times from ff, −20 °C to ss, and
+``dlygate4sd3`` stopped ngspice at ss with a model-check error on its
+0.42 µm ``pfet_01v8_hvt``. The drawn block keeps the hand-sized gates, and the residue deck
 with it extracted takes 1.19 times as long as with its schematic.

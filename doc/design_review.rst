@@ -468,10 +468,23 @@ and the run that covers it.
        ``tests/test_mim_uncount.py`` covers the removal, with a lone unit
        extracted by Magic.
    * - 30
-     - PHASE_GEN_TIMING_ROW
+     - At ff and −20 °C with every switch driver loaded, the non-overlap was
+       3.18 ns and the steps between the copies 1.13 ns and 1.24 ns, while
+       ``phase_gen_timing`` loaded 6 of the 22 enables with 25 fF, drove the
+       steering inputs from ideal sources, timed no acquisition edge and
+       ran at 85 °C only at ff.
      - moderate
-     - PHASE_GEN_TIMING_FIX
-     - PHASE_GEN_TIMING_COVER
+     - The delay cells have a minimum-length inverter and a load on the
+       PMOS side, whose delay moves 1.5 times from ff, −20 °C to ss against
+       2.3 times, and the gap cells are longer. The bench loads every
+       enable with its driver, its switch and 550 µm of metal2, drives
+       ph2 and the steering inputs through a gate, and times nine edges of
+       residue cycles and both acquisitions.
+     - ``phase_gen_timing`` at every corner at −20 °C and 85 °C, and the
+       block's own rows at ff, −20 °C in ``signoff/phase_gen.toml``, both
+       extracted. ``tests/test_phase_gen_timing_measure.py`` checks the
+       measurement on edges at known times, an overlap, swapped copies and
+       missing edges.
    * - 31
      - At a few µV of overdrive the StrongARM latch took up to 33 ns to
        decide, with both inputs of its set-reset latch low together, and
