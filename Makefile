@@ -50,7 +50,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 RUN ?= $(BUILD)/signoff/pudcyc
 
 plots: layout
-	for cell in $(LAYOUTS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	for cell in $(LAYOUTS); do $${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png --size 900 || exit 1; done
 	$(PYTHON) scripts/plots.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # project tests
