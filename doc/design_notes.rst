@@ -483,3 +483,48 @@ kit's delay cells slow by 2.3 to 2.6 times from ff, −20 °C to ss, and
 ``dlygate4sd3`` stopped ngspice at ss with a model-check error on its
 0.42 µm ``pfet_01v8_hvt``. The drawn block keeps the hand-sized gates, and the residue deck
 with it extracted takes 1.19 times as long as with its schematic.
+
+What extraction of the last three blocks moved
+----------------------------------------------
+
+The comparator, the ladder and the phase generator are now drawn and
+simulated extracted with the OTA and the network. Each pair of figures
+below comes from the same deck with the blocks' schematics and with their
+extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Run
+   * - Decision levels against VMID ± Vref/4 at tt, ss and ff (mV), high
+       and low
+     - −0.25, −0.35, −0.15 and +0.26, +0.18, +0.35
+     - +0.27, +0.18, +0.37 and −0.22, +0.20, −0.13
+     - ``decision_levels`` of ``benches/convert.toml``, whose search
+       resolves 0.5 mV
+   * - Comparator decision with 1 mV of overdrive at tt, ss and ff (ns)
+     - 0.60, 1.02, 0.43
+     - 2.22, 3.80, 1.61
+     - ``comparator_char``
+   * - Kickback at y at tt, ss and ff (mV), and what is left when the
+       comparators are read (mV)
+     - 2.27, 1.83, 3.26 and 0.08, 0.08, 0.06
+     - 2.55, 2.43, 3.92 and 0.10, 0.10, 0.09
+     - ``comparator_char``
+   * - Non-overlap at tt, ss, ff and ff at −20 °C (ns)
+     - 3.75, 5.28, 3.20, 3.33
+     - 4.44, 6.34, 3.67, 3.84
+     - ``phase_gen_loaded`` of ``signoff/phase_gen.toml``
+   * - ph2 edge to the first switch closed, same corners (ns)
+     - 7.89, 10.96, 6.57, 6.64
+     - 9.81, 13.89, 8.03, 8.10
+     - ``phase_gen_loaded``
+
+The wiring of the drawn phase generator lengthens every delay, so its
+sizes were set on the extracted layout, and the schematic with the same
+sizes has thinner margins than the layout. Moves of the decision levels
+stay within the search's step, far inside the ±36 mV that the last digit
+tolerates.
