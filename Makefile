@@ -75,13 +75,14 @@ crossed: all
 
 # the OTA's loops at ff, 85 C with the MIM plates' coupling, which Magic
 # counts besides each device, taken out of the extracted netlists
-MIM_CELLS := ota sc_network
+MIM_CELLS := ota sc_network ref_ladder comparator
 
 mim-check: all
 	for cell in $(MIM_CELLS); do \
 	    signoff extract signoff/$$cell.toml $$cell && \
 	    $(PYTHON) scripts/mim_uncount.py build/extracted/$$cell.spice build/mim/$$cell.spice || exit 1; \
 	done
+	signoff extract signoff/phase_gen.toml phase_gen
 	signoff sim benches/mim_uncounted.toml ota_follower ota_loop --corner ff --out build/mim/sim
 
 # one bench at one corner, on the schematic

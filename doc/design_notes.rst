@@ -355,8 +355,10 @@ lone-unit coupling out of the extracted netlists with
 the double count), against 62.6° in the sign-off's netlist. A nulling
 resistor of 8.6 kΩ in place of 7.2 kΩ lifted the follower to 64.1° at ff
 but dropped it to 45.5° at ss, −20 °C, so the resistor was kept. The Miller capacitor is now drawn 25 µm square (1.27 pF), and
-``make mim-check`` at commit a972964 reads 63.9° for the follower and
-69.6° for the worst loop of ``ota_loop`` without the double count. The
+``make mim-check`` reads 63.9° for the follower and 69.4° for the worst
+loop of ``ota_loop`` without the double count, with every block extracted
+and each MIM's plate coupling taken out of the OTA, the network, the ladder
+and the comparators. The
 OTA's own sign-off reads 65.9° with Magic's netlist, and the settling row
 at ss moved from 0.014 to 0.018 LSB.
 

@@ -463,8 +463,9 @@ and the run that covers it.
      - The Miller capacitor is drawn 25 µm square. A longer nulling
        resistor was tried first and lost the margin at ss, −20 °C.
      - ``make mim-check`` takes each MIM's lone-unit coupling out of the
-       extracted OTA and network and runs ``ota_follower`` and ``ota_loop``
-       at ff, 85 °C: 63.9° and 69.6° at commit a972964.
+       extracted blocks and runs ``ota_follower`` and ``ota_loop``
+       at ff, 85 °C: 63.9° and 69.4°, with every other block extracted and
+       its MIMs corrected alike.
        ``tests/test_mim_uncount.py`` covers the removal, with a lone unit
        extracted by Magic.
    * - 30

@@ -54,10 +54,10 @@ def table_lines(run):
 def build(run, config, label):
     by_about = {row["about"]: row for row in rows(config).values()}
     out = [f"Every figure below comes from {label}. \"transistors\" means the transistor-level benches "
-           "with the OTA and the switched-capacitor network extracted from their layouts and the other "
-           "blocks as schematics, \"block decks\" the transistor-level decks from which the model takes "
-           "its parameters, and \"model\" the converter model with the block parameters of that corner "
-           "and mismatch sample.",
+           "with all five analog blocks (the OTA, the switched-capacitor network, the phase generator, "
+           "the comparators and the reference ladder) extracted from their layouts, \"block decks\" the "
+           "transistor-level decks from which the model takes its parameters, and \"model\" the "
+           "converter model with the block parameters of that corner and mismatch sample.",
            "",
            "| Figure | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |",
            "|---|---|---|---|---|---|---|---|---|"]
@@ -67,7 +67,6 @@ def build(run, config, label):
             raise SystemExit(f"datasheet_table: no row of {config} is about '{about}'")
         bench, figure = row["figure"].split(".")
         source = FIGURE_SOURCES.get(figure) or SOURCES.get(bench, TRANSISTORS)
-        status = status.replace(" on the schematic", "")
         out.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {least} | {greatest} | {source} | {status} |")
     return "\n".join(out)
 
