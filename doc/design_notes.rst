@@ -530,3 +530,32 @@ sizes were set on the extracted layout, and the schematic with the same
 sizes has thinner margins than the layout. Moves of the decision levels
 stay within the search's step, far inside the ±36 mV that the last digit
 tolerates.
+
+On the DC-level decks, the sign-off of commit e974364 (OTA and network
+drawn, the other blocks schematics) read errors of 0.31 to 0.82 LSB in the
+1.0 V range and 0.39 to 0.46 LSB in the 250 mV range, with offsets before
+the trim of −0.17 to +8.17 and −1.17 to +16.33 codes from ss to ff. The
+CI run of commit 082e64c, with all five blocks extracted, the 25 µm Miller
+capacitor and the mended comparator, reads 0.45 to 0.49 LSB and 0.31 to
+0.70 LSB, with offsets of −0.33 to +8.83 and −1.17 to +17.50 codes, and the
+model still agrees with the transistors within one code at every corner.
+The power at tt rose from 186.0 µW to 191.2 µW, all of the 5.2 µW from
+vdda.
+
+Spread of the offset between converters
+---------------------------------------
+
+The sign-off's 20 fixed-seed mismatch samples are drawn device by device in
+netlist order, so every change of a netlist ahead of the OTA's devices gives
+the OTA a new draw. With the comparator, the ladder and the phase generator
+drawn, the OTA's offset over the 20 samples has σ = 1.16 mV (CI run of
+commit 082e64c), where the earlier sign-off's draw had 0.65 mV. The same
+residue deck with the comparator, the ladder and the phase generator as
+schematics, run with 20 samples at tt, gave σ = 1.0 mV, and 200 seeds of the OTA alone
+had given 0.86 mV, so the OTA's offset is near 0.9 to 1.0 mV at 1σ and the
+new draw is a high one. The row ``ota_offset`` reads −3.55 to +3.61 mV
+against ±3.7 mV, and the offset before the trim spreads by σ = 10.1 to
+10.3 codes in the 250 mV range. The black level that the datasheet asks of
+the sensor rose from 24 to 34 codes above code 0, which covers the lowest
+mean offset of a corner, three times this draw's spread and three times
+the noise (``tests/test_trim_model.py``).

@@ -244,31 +244,37 @@ def test_averaged_noise_known_parts():
 
 # black level against the converter's clip
 
-WORST_OFFSET = {"250m": -0.8 - 3 * 5.7, "1v": -0.8 - 3 * 3.6}
+# Lowest mean offset of a corner less three times the largest spread, from the
+# model's 20 mismatch samples of each corner in the sign-off of commit 082e64c
+WORST_OFFSET = {"250m": -0.41 - 3 * 10.3, "1v": 0.85 - 3 * 6.5}
+BLACK_CODE = 34
 
 
 @pytest.mark.parametrize("range_name", ["250m", "1v"])
-def test_black_at_code_24_never_clips(range_name):
-    # the worst converter, mean offset at ss less 3 sigma, with 0.42 codes of noise
+def test_black_level_never_clips(range_name):
+    # the worst converter, with 0.42 codes of noise, at the datasheet's lowest black level
     params = Parameters(**{f"voff1_{range_name}": WORST_OFFSET[range_name] * LSB_AT_Y,
                            f"noise_acquisition_{range_name}": READ_NOISE * LSB_AT_Y})
     rng = np.random.default_rng(20)
-    codes = convert(np.full(200000, float(ideal_input(24, range_name))), params, range_name, rng)
-    print(f"{range_name}: black at code 24 reads {codes.mean():.2f} on average, lowest {codes.min()}")
-    assert codes.mean() == pytest.approx(24 + WORST_OFFSET[range_name], abs=0.05)
+    codes = convert(np.full(200000, float(ideal_input(BLACK_CODE, range_name))), params, range_name, rng)
+    print(f"{range_name}: black at code {BLACK_CODE} reads {codes.mean():.2f} on average, lowest {codes.min()}")
+    assert codes.mean() == pytest.approx(BLACK_CODE + WORST_OFFSET[range_name], abs=0.05)
     assert codes.min() > 0
 
     # its trim then removes the offset
-    black = trim.calibration(float(ideal_input(24, range_name)), params, range_name, rng)
+    black = trim.calibration(float(ideal_input(BLACK_CODE, range_name)), params, range_name, rng)
     assert int(trim.rounded_black(black)) / 8 == pytest.approx(codes.mean(), abs=0.15)
 
 
 def test_black_too_low_clips():
-    # With its black level 6 codes lower, the same converter's black lies 0.1 codes above the centre of
-    # code 0, 0.4 codes below the transition into code 1, so it reads 0 with probability P(z < 0.4/0.42).
+    # With its black level 3 codes lower, the same converter's black lies 0.31 codes below the centre of
+    # code 0, 0.81 codes below the transition into code 1, so it reads 0 with probability P(z < 0.81/0.42).
+    code = BLACK_CODE - 3
     params = Parameters(voff1_250m=WORST_OFFSET["250m"] * LSB_AT_Y, noise_acquisition_250m=READ_NOISE * LSB_AT_Y)
-    codes = convert(np.full(20000, float(ideal_input(18, "250m"))), params, "250m", np.random.default_rng(21))
+    codes = convert(np.full(20000, float(ideal_input(code, "250m"))), params, "250m", np.random.default_rng(21))
     share = np.mean(codes == 0)
-    expected = 1 - float(normal_above(0.4 / READ_NOISE))
-    print(f"black at code 18: {share:.2%} of conversions read 0, expected {expected:.2%}")
+    below_transition = 0.5 - (code + WORST_OFFSET["250m"])
+    expected = 1 - float(normal_above(below_transition / READ_NOISE))
+    print(f"black at code {code}: {share:.2%} of conversions read 0, expected {expected:.2%}")
+    assert below_transition == pytest.approx(0.81)
     assert share == pytest.approx(expected, abs=0.015)
