@@ -528,3 +528,18 @@ and the run that covers it.
      - The comments give the present values or no number, and the step
        comments are short labels.
      - Reading the files.
+   * - 35
+     - The datasheet asked for the black level at least 24 codes above
+       code 0, from an offset spread of about 6 codes at 1σ in the 250 mV
+       range. With the three blocks drawn, the sign-off's mismatch draw
+       gives 10.1 to 10.3 codes, and a converter 3σ below the lowest mean
+       would clip a black level of 24 codes at 0, where it cannot be
+       trimmed.
+     - minor
+     - The datasheet asks for 34 codes, which cover the lowest mean offset,
+       three times this spread and three times the noise. The plan's 24
+       codes stand in ``signoff/pending`` as a finding in a document that
+       the project does not edit.
+     - ``tests/test_trim_model.py`` converts a black level of 34 codes
+       200,000 times on the model with that worst offset and noise, and
+       none reads 0.
