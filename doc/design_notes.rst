@@ -368,21 +368,25 @@ Step at the hold edge
 Each residue moves by a few millivolts between the end of its amplify phase
 and the hold that follows, and the move depends on the residue and on the
 digit. ``make deck-hold_trace`` converts two chains of the residue deck and
-reads x and y after every enable edge around six hold edges. x sits within
-0.2 mV of its virtual ground until the middle edge at the end of φ2, where
-``s1x`` and ``s2x`` open, and 0.5 ns later it floats 3.9 to 8.8 mV below
-VMID. The later edges (the reference switch, ``s1m`` and ``s2m``) move the
-floating x by 0.1 to 1.0 mV more, and ``s3x`` then hands that charge to C3,
-which moves y by 2.4 to 5.8 mV. The middle edge therefore makes most of the
-step, and its dependence on the residue and on the digit is already in the
-charge that it leaves on x. The likely cause is that the channel charge of
-``s1x`` and ``s2x`` splits between x and the top plates of C1 and C2 by the
-impedance behind each plate, which is y behind C1 and the reference switch
-in use behind C2, so that the split follows the residue and the digit.
+reads x and y after every enable edge around six hold edges. With every
+block extracted, x sits within 0.1 mV of its virtual ground until the
+middle edge at the end of φ2, where ``s1x`` and ``s2x`` open, and 0.5 ns
+later it floats 4.1 to 8.9 mV below VMID. The later edges (the reference
+switch, ``s1m`` and ``s2m``) move the floating x by up to 0.8 mV more, and
+``s3x`` then hands that charge to C3, which moves y by 2.4 to 5.9 mV. The
+middle edge therefore makes most of the step, and its dependence on the
+residue and on the digit is already in the charge that it leaves on x. The
+likely cause is that the channel charge of ``s1x`` and ``s2x`` splits
+between x and the top plates of C1 and C2 by the impedance behind each
+plate, which is y behind C1 and the reference switch in use behind C2, so
+that the split follows the residue and the digit.
 
 A fit of the six steps as offset, residue and digit terms gives the step's
-share of the doubling error and of the reference gain β (schematic phase
-generator, OTA and network extracted, commit 93adf37):
+share of the doubling error and of the reference gain β, from
+``make deck-hold_trace`` at each corner with every block extracted. The
+last column comes from the same deck with the phase generator and the
+comparator as schematics, before they were drawn, so the drawn phase
+generator changes the shares little.
 
 .. list-table::
    :header-rows: 1
@@ -392,21 +396,25 @@ generator, OTA and network extracted, commit 93adf37):
      - Per volt of residue (mV)
      - ε share (%)
      - β share (%)
+     - ε share, schematics (%)
    * - ss
-     - 2.65
-     - −0.63
+     - 2.69
+     - −0.60
+     - −0.060
+     - +0.025
      - −0.063
-     - +0.019
    * - tt
-     - 3.94
-     - −1.06
+     - 3.95
+     - −0.88
+     - −0.088
+     - +0.080
      - −0.106
-     - +0.083
    * - ff
-     - 5.15
-     - −1.51
+     - 5.09
+     - −1.33
+     - −0.133
+     - +0.180
      - −0.151
-     - +0.153
 
 The hold step is part of every held residue, so the residue deck's ε and β
 already include it, and so do the model's DNL and INL rows. Its share is of

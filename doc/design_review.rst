@@ -505,11 +505,12 @@ and the run that covers it.
      - ε moved by about 0.1 % when the residue deck's enables first came
        from the phase generator, and the mechanism was not traced.
      - moderate
-     - Traced to the middle edge at the end of φ2: ``s1x`` and ``s2x`` leave
-       4 to 9 mV on the floating x, which ``s3x`` hands to C3 as a step of
-       2.4 to 5.8 mV on y that depends on the residue and the digit. The
-       step carries −0.06 % to −0.15 % of ε and up to +0.15 % of β, which
-       the residue deck and the model already include.
+     - Traced to the middle edge at the end of φ2, where ``s1x`` and
+       ``s2x`` leave 4 to 9 mV on the floating x. ``s3x`` hands that charge
+       to C3 as a step of 2.4 to 5.9 mV on y that depends on the residue
+       and the digit. With the drawn phase generator the step carries
+       −0.06 % to −0.13 % of ε and up to +0.18 % of β, which the residue
+       deck and the model already include.
      - ``make deck-hold_trace`` and the design note on the step at the hold
        edge.
    * - 33
