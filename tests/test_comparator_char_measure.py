@@ -1,11 +1,10 @@
 """Glitch, set-reset and overshoot measurements of the comparator characterisation."""
 
-import re
 from pathlib import Path
 
 import pytest
 
-from spice_case import run_deck
+from spice_case import printed_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/comparator_char.sp"
@@ -27,8 +26,7 @@ def run(tmp_path, glitch=GLITCH, peak_p="1.8", peak_n=PEAK):
     deck = CASE.read_text().replace("MEASUREMENT", measurement())
     deck = deck.replace("GLITCH", glitch).replace("PEAK_P", peak_p).replace("PEAK_N", peak_n)
     done = run_deck(tmp_path, "comparator_char.sp", deck, timeout=300)
-    found = re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", done.stdout, re.I)
-    return done, {name.lower(): float(value) for name, value in found}
+    return done, printed_figures(done.stdout)
 
 
 def test_planted_faults(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_case import run_deck
+from spice_case import printed_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/settling.sp"
@@ -29,8 +29,7 @@ def run(tmp_path, case=None, block=None):
     print("settling measure: running the known residue")
     deck = (case or CASE.read_text()).replace("MEASUREMENT", block or measurement())
     done = run_deck(tmp_path, "settling.sp", deck, timeout=120)
-    found = re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", done.stdout, re.I)
-    return done, {name.lower(): float(value) for name, value in found}
+    return done, printed_figures(done.stdout)
 
 
 def test_known_errors(tmp_path):
