@@ -342,10 +342,10 @@ before they were built.
        offset is −10 codes reads 0 for black and for every signal up to
        10 codes, so B = 0 and the stripe stays.
      - moderate
-     - The black level must sit at least 24 codes above code 0 in both
-       ranges (datasheet, operating conditions).
-     - ``tests/test_trim_model.py`` converts a black level at code 24 with
-       the worst offset and noise and finds no conversion at code 0.
+     - The black level must sit above code 0 in both ranges by the margin
+       that row 35 gives (datasheet, operating conditions).
+     - ``tests/test_trim_model.py`` converts a black level at that margin
+       with the worst offset and noise and finds no conversion at code 0.
    * - 21
      - 8m − B + 8·pedestal spans −8184 to 8688, so a 14-bit sum wraps a white
        pixel (m = 1023, B = 0, pedestal = 63) to black.
@@ -544,3 +544,9 @@ and the run that covers it.
      - ``tests/test_trim_model.py`` converts a black level of 34 codes
        200,000 times on the model with that worst offset and noise, and
        none reads 0.
+   * - 36
+     - The datasheet's operating conditions gave vrefp − vrefn as 0.50 V,
+       which is Vref, and kept the black level at 24 codes.
+     - minor
+     - The rows read 1.00 V, as the pins need, and 34 codes.
+     - Reading the datasheet against its pins and trim section.

@@ -57,12 +57,12 @@ You can choose between two input ranges at run time. The 1.0 V range serves brig
 | vdda, vddd | 1.62 | 1.80 | 1.98 | V |
 | Temperature | −20 | 27 | 85 | °C |
 | vmid | | 0.80 | | V |
-| vrefp − vrefn (Vref) | | 0.50 | | V |
+| vrefp − vrefn | | 1.00 | | V |
 | ibias | | 5 | | µA |
 | clk | | 4 | | MHz |
 | Source impedance of each column | | | 5 | kΩ |
 | Source impedance of vmid, vrefp, vrefn | | | 100 | Ω |
-| Black level during a calibration, above code 0 | 24 | | | codes |
+| Black level during a calibration, above code 0 | 34 | | | codes |
 
 The converter benches drive every input through these source impedances, the clock with 2 ns edges through 50 Ω, and the bias current from 10 MΩ in parallel with 1 pF.
 
